@@ -1,0 +1,94 @@
+"""Overlap and extension with a blow-out box (TECHMIG 2.4)."""
+
+
+
+def _overlapping(first, second):
+    a = first.bbox()
+    b = second.bbox()
+    return a[0] < b[2] and b[0] < a[2] and a[1] < b[3] and b[1] < a[3]
+
+
+def _covered(outer, edge):
+    """Parts of the edge's span where outer has material just outside the edge."""
+    outward = -edge.inside
+    other = "y" if edge.axis == "x" else "x"
+    probe2 = 2 * edge.pos + outward  # half a nm outside, in doubled units
+    low, high = edge.span()
+    pieces = []
+    for start, end in _extent2(outer, other, probe2):
+        start, end = max(start, low), min(end, high)
+        if start < end:
+            pieces.append((start, end))
+    return pieces
+
+
+def _extent2(polygon, axis, across2):
+    """Like Polygon.extent_at, with the crossing coordinate given doubled."""
+    crossings = sorted(
+        edge.pos for edge in polygon.axis_edges(axis)
+        if 2 * edge.span()[0] < across2 < 2 * edge.span()[1]
+    )
+    return list(zip(crossings[0::2], crossings[1::2]))
+
+
+def enclosure_arcs(outer, inner, axis, value):
+    """Arcs that keep outer's edges at least value beyond inner's edges on axis."""
+    arcs = []
+    for edge in inner.axis_edges(axis):
+        for start, end in _covered(outer, edge):
+            for wall in outer.axis_edges(axis):
+                if wall.inside != edge.inside:
+                    continue
+                beyond = (wall.pos - edge.pos) * (-edge.inside)
+                if beyond < 0:
+                    continue
+                low, high = wall.span()
+                if high < start - value or low > end + value:
+                    continue
+                if edge.inside == 1:
+                    arcs.append((wall, edge))
+                else:
+                    arcs.append((edge, wall))
+    return arcs
+
+
+def _applies(rule, inner, outer, axis):
+    if rule.qualifier != "ends":
+        return True
+    run = inner.run.get(outer.layer, "")
+    return run in (axis, "both")
+
+
+def remembered(cell, outer, inner, axis, value):
+    """Enclosure arcs found on the source and kept, because compaction can make edges coincide."""
+    key = (id(outer), id(inner), axis, value)
+    if key not in cell.enclosures:
+        cell.enclosures[key] = enclosure_arcs(outer, inner, axis, value)
+    return cell.enclosures[key]
+
+
+def generate(cell, graph, context, skip=()):
+    if "enclose" in skip:
+        return
+    axis = graph.axis
+    rules = [rule for rule in context.rules if rule.kind == "enclose"]
+    for inner in cell.polygons:
+        for outer in cell.polygons:
+            if outer is inner:
+                continue
+            for rule in rules:
+                if rule.first not in outer.classes or rule.second not in inner.classes:
+                    continue
+                if not _applies(rule, inner, outer, axis):
+                    continue
+                if (id(outer), id(inner), axis, rule.value) not in cell.enclosures and not _overlapping(outer, inner):
+                    continue
+                for tail, head in remembered(cell, outer, inner, axis, rule.value):
+                    graph.add(tail, head, rule.value, "enclose", rule.name)
+
+    # the pin's metal covers its Via1 landing box
+    for landing in cell.landings:
+        for tail, head in remembered(cell, landing.polygon, landing.box, axis, 0):
+            graph.add(tail, head, 0, "enclose", "landing")
+
+

@@ -1,0 +1,68 @@
+"""Minimum width by scanline (TECHMIG 2.2.1), exact sizes, area rules and edge order."""
+
+from ..tech import area_length_nm
+from .common import rules_for
+
+
+def slab_pairs(polygon, axis):
+    """Pairs (low, high) of edges on axis that enclose material in some slab."""
+    other = "y" if axis == "x" else "x"
+    cuts = sorted({edge.pos for edge in polygon.axis_edges(other)})
+    pairs = []
+    for low, high in zip(cuts, cuts[1:]):
+        middle2 = low + high  # twice the slab's middle, to stay in integers
+        crossing = sorted(
+            (edge for edge in polygon.axis_edges(axis) if 2 * edge.span()[0] < middle2 < 2 * edge.span()[1]),
+            key=lambda edge: edge.pos,
+        )
+        for first, second in zip(crossing[0::2], crossing[1::2]):
+            if (first, second) not in pairs:
+                pairs.append((first, second))
+    return pairs
+
+
+def source_order(polygon, axis):
+    """Pairs of consecutive edges on axis, low first, as first seen."""
+    if axis not in polygon.order:
+        edges = polygon.edges
+        pairs = []
+        for index, edge in enumerate(edges):
+            following = edges[(index + 2) % len(edges)]
+            if edge.axis == axis and following is not edge:
+                pairs.append((edge, following) if edge.pos < following.pos else (following, edge))
+        polygon.order[axis] = pairs
+    return polygon.order[axis]
+
+
+def generate(cell, graph, context, skip=()):
+    axis = graph.axis
+    for polygon in cell.polygons:
+        classes = polygon.classes
+        rule = rules_for(context, "width", classes, classes)
+        exact = rule is not None and rule.qualifier == "="
+        for low, high in slab_pairs(polygon, axis):
+            if rule is not None and "width" not in skip:
+                graph.add(low, high, rule.value, "width", rule.name)
+                if exact:
+                    graph.add(high, low, -rule.value, "width", rule.name)
+
+        # keep consecutive edges of one polygon in their source order
+        for first, second in source_order(polygon, axis):
+            graph.add(first, second, 0, "order")
+
+        # area rule as a length, given the other axis as it now stands
+        area = None
+        for candidate in context.rules:
+            if candidate.kind == "area" and candidate.first in classes:
+                if area is None or candidate.area_um2 > area.area_um2:
+                    area = candidate
+        if area is None or "area" in skip:
+            continue
+        x0, y0, x1, y1 = polygon.bbox()
+        if not polygon.is_box() and polygon.area() >= 2 * area.area_um2 * 1e6:
+            continue
+        across = (y1 - y0) if axis == "x" else (x1 - x0)
+        need = area_length_nm(area.area_um2, max(across, 1))
+        low = min(polygon.axis_edges(axis), key=lambda edge: edge.pos)
+        high = max(polygon.axis_edges(axis), key=lambda edge: edge.pos)
+        graph.add(low, high, need, "area", area.name)

@@ -1,0 +1,142 @@
+"""Polygons as edge lists."""
+
+from dataclasses import dataclass, field
+
+from . import RetargetError
+
+
+@dataclass(eq=False)
+class Edge:
+    """One polygon edge: a node of the HCG (axis 'x') or the VCG (axis 'y')."""
+
+    axis: str
+    pos: int
+    inside: int
+    poly: "Polygon" = None
+    index: int = 0
+    node: int = -1
+
+    def span(self):
+        """Extent along the other axis, from the neighbouring edges."""
+        edges = self.poly.edges
+        count = len(edges)
+        before = edges[(self.index - 1) % count].pos
+        after = edges[(self.index + 1) % count].pos
+        return (min(before, after), max(before, after))
+
+    @property
+    def name(self):
+        side = {("x", 1): "left", ("x", -1): "right", ("y", 1): "bottom", ("y", -1): "top"}
+        return f"{self.poly.name}.{side[(self.axis, self.inside)]}{self.index}"
+
+
+@dataclass(eq=False)
+class Polygon:
+    """A merged rectilinear polygon whose edges alternate vertical and horizontal."""
+
+    layer: str
+    edges: list = field(default_factory=list)
+    name: str = ""
+    kind: str = ""
+    net: str = ""
+    classes: set = field(default_factory=set)
+    run: dict = field(default_factory=dict)
+    order: dict = field(default_factory=dict)
+    label_at: tuple = ()
+
+    def points(self):
+        """Vertices, each between an edge and the next."""
+        result = []
+        count = len(self.edges)
+        for index, edge in enumerate(self.edges):
+            following = self.edges[(index + 1) % count]
+            if edge.axis == "x":
+                result.append((edge.pos, following.pos))
+            else:
+                result.append((following.pos, edge.pos))
+        return result
+
+    def axis_edges(self, axis):
+        return [edge for edge in self.edges if edge.axis == axis]
+
+    def bbox(self):
+        xs = [edge.pos for edge in self.axis_edges("x")]
+        ys = [edge.pos for edge in self.axis_edges("y")]
+        return (min(xs), min(ys), max(xs), max(ys))
+
+    def is_box(self):
+        return len(self.edges) == 4
+
+    def area(self):
+        points = self.points()
+        total = 0
+        for index, (x0, y0) in enumerate(points):
+            x1, y1 = points[(index + 1) % len(points)]
+            total += x0 * y1 - x1 * y0
+        return abs(total) // 2
+
+    def contains(self, x, y):
+        """Even-odd test; points on the boundary count as outside."""
+        inside = False
+        for edge in self.axis_edges("x"):
+            low, high = edge.span()
+            if edge.pos > x and low <= y < high:
+                inside = not inside
+        return inside
+
+    def extent_at(self, axis, across):
+        """Intervals of material along axis at the given coordinate of the other axis."""
+        crossings = sorted(
+            edge.pos for edge in self.axis_edges(axis)
+            if edge.span()[0] <= across < edge.span()[1]
+        )
+        return list(zip(crossings[0::2], crossings[1::2]))
+
+
+def from_points(points, layer, name=""):
+    """Build a polygon from rectilinear vertices, dropping collinear ones."""
+    cleaned = []
+    count = len(points)
+    for index in range(count):
+        previous = points[index - 1]
+        point = points[index]
+        following = points[(index + 1) % count]
+        if point == previous:
+            continue
+        collinear = (previous[0] == point[0] == following[0]) or (previous[1] == point[1] == following[1])
+        if not collinear:
+            cleaned.append(point)
+    if len(cleaned) < 4:
+        raise RetargetError(f"{name or layer}: degenerate polygon {points}")
+    for index, point in enumerate(cleaned):
+        following = cleaned[(index + 1) % len(cleaned)]
+        if point[0] != following[0] and point[1] != following[1]:
+            raise RetargetError(f"{name or layer}: inclined edge from {point} to {following}")
+    # start with a vertical edge
+    if cleaned[0][0] != cleaned[1][0]:
+        cleaned = cleaned[1:] + cleaned[:1]
+    signed = 0
+    for index, (x0, y0) in enumerate(cleaned):
+        x1, y1 = cleaned[(index + 1) % len(cleaned)]
+        signed += x0 * y1 - x1 * y0
+    clockwise = signed < 0
+    polygon = Polygon(layer=layer, name=name)
+    for index, point in enumerate(cleaned):
+        following = cleaned[(index + 1) % len(cleaned)]
+        if point[0] == following[0]:
+            going_up = following[1] > point[1]
+            # counter-clockwise: material lies left of the direction of travel
+            inside = -1 if going_up != clockwise else 1
+            edge = Edge("x", point[0], inside)
+        else:
+            going_right = following[0] > point[0]
+            inside = 1 if going_right != clockwise else -1
+            edge = Edge("y", point[1], inside)
+        edge.poly = polygon
+        edge.index = index
+        polygon.edges.append(edge)
+    return polygon
+
+
+def box(layer, x0, y0, x1, y1, name=""):
+    return from_points([(x0, y0), (x1, y0), (x1, y1), (x0, y1)], layer, name)

@@ -1,0 +1,76 @@
+"""Constraint graphs."""
+
+from dataclasses import dataclass
+
+SOURCE = 0
+SINK = 1
+
+
+@dataclass
+class Arc:
+    tail: int
+    head: int
+    weight: int
+    kind: str
+    note: str
+
+
+class Graph:
+    """Nodes are edges of one axis plus S and T; an arc u -> v of weight w means x_v - x_u >= w."""
+
+    def __init__(self, axis, edges):
+        self.axis = axis
+        self.edges = list(edges)
+        self.names = ["S", "T"] + [edge.name for edge in self.edges]
+        for number, edge in enumerate(self.edges, 2):
+            edge.node = number
+        self.arcs = {}
+
+    def __len__(self):
+        return len(self.names)
+
+    def add(self, tail, head, weight, kind, note=""):
+        tail = tail if isinstance(tail, int) else tail.node
+        head = head if isinstance(head, int) else head.node
+        if tail == head:
+            if weight > 0:
+                raise ValueError(f"arc from {self.names[tail]} to itself of weight {weight}")
+            return
+        key = (tail, head)
+        current = self.arcs.get(key)
+        if current is None or weight > current.weight:
+            self.arcs[key] = Arc(tail, head, weight, kind, note)
+
+    def equal(self, first, second, distance, kind, note=""):
+        """Hold second - first == distance."""
+        self.add(first, second, distance, kind, note)
+        self.add(second, first, -distance, kind, note)
+
+    def arc_list(self):
+        return list(self.arcs.values())
+
+    def count(self, kind=None):
+        return sum(1 for arc in self.arcs.values() if kind is None or arc.kind == kind)
+
+    def trim(self):
+        """Remove arcs i -> j that an arc pair i -> k -> j implies (TECHMIG 3.2.1)."""
+        outgoing = {}
+        for (tail, head) in self.arcs:
+            outgoing.setdefault(tail, set()).add(head)
+        removed = 0
+        for key in sorted(self.arcs):
+            tail, head = key
+            arc = self.arcs.get(key)
+            if arc is None:
+                continue
+            for middle in sorted(outgoing.get(tail, ())):
+                if middle == head:
+                    continue
+                first = self.arcs.get((tail, middle))
+                second = self.arcs.get((middle, head))
+                if first and second and arc.weight <= first.weight + second.weight:
+                    del self.arcs[key]
+                    outgoing[tail].discard(head)
+                    removed += 1
+                    break
+        return removed

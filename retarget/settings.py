@@ -1,0 +1,83 @@
+"""Cell settings reader."""
+
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import RetargetError
+from .tech import to_nm
+
+
+DIRECTIONS = ("INPUT", "OUTPUT", "OUTPUT TRISTATE", "INOUT")
+
+
+@dataclass
+class Transistor:
+    name: str
+    kind: str
+    at: tuple
+    width: int
+    length: int
+
+
+@dataclass
+class Pin:
+    name: str
+    track: int
+    row: int
+    x: int
+    y: int
+    direction: str = "INPUT"
+
+
+@dataclass
+class Settings:
+    cell: str
+    source: Path
+    transistors: list = field(default_factory=list)
+    pins: dict = field(default_factory=dict)
+    balance: list = field(default_factory=list)
+
+
+def read(path, row):
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise RetargetError(f"cannot read cell settings {path}: {error}") from error
+    cell = data.get("cell")
+    if not isinstance(cell, str) or not cell.startswith(row.name + "_"):
+        raise RetargetError(f"{path}: 'cell' must name a {row.name}_ cell")
+    source = path.with_name(data.get("source", path.stem + ".cif"))
+    settings = Settings(cell=cell, source=source)
+
+    # transistor table
+    for entry in data.get("transistor", []):
+        try:
+            name, kind, at = entry["name"], entry["type"], entry["at"]
+            width = to_nm(entry["w_um"], f"{name} w_um")
+            length = to_nm(entry["l_um"], f"{name} l_um")
+        except KeyError as error:
+            raise RetargetError(f"{path}: transistor entry lacks {error}") from error
+        if kind not in ("nmos", "pmos"):
+            raise RetargetError(f"{path}: transistor {name} has type {kind!r}")
+        if len(at) != 2 or not all(isinstance(value, int) for value in at):
+            raise RetargetError(f"{path}: transistor {name} 'at' must be two whole lambda values")
+        settings.transistors.append(
+            Transistor(name, kind, (at[0] * row.lambda_nm, at[1] * row.lambda_nm), width, length)
+        )
+
+    # pins on track crossings
+    for name, entry in data.get("pins", {}).items():
+        try:
+            track, metal1_row, direction = entry["track"], entry["row"], entry["direction"]
+        except (KeyError, TypeError) as error:
+            raise RetargetError(f"{path}: pin {name} needs 'track', 'row' and 'direction'") from error
+        if direction not in DIRECTIONS:
+            raise RetargetError(f"{path}: pin {name} has direction {direction!r}")
+        if not isinstance(track, int) or track < 0:
+            raise RetargetError(f"{path}: pin {name} has Metal2 track {track!r}")
+        y = row.track_y(metal1_row)
+        settings.pins[name] = Pin(name, track, metal1_row, row.track_x(track), y, direction)
+    settings.balance = data.get("balance", [])
+    return settings

@@ -1,0 +1,183 @@
+"""CIF source reader."""
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import RetargetError
+
+# MOSIS SCMOS CIF names and their SG13G2 layers
+CIF_LAYERS = {
+    "CWN": "NWell",
+    "CAA": "Activ",
+    "CSP": "pSD",
+    "CPG": "GatPoly",
+    "CCC": "Cont",
+    "CMF": "Metal1",
+    "CVA": "Via1",
+    "CMS": "Metal2",
+}
+
+# text labels on these layers name ports
+LABEL_LAYERS = ("CMF", "CMS")
+
+
+@dataclass
+class Label:
+    text: str
+    layer: str
+    x: int
+    y: int
+
+
+@dataclass
+class Source:
+    """Shapes in nm, still overlapping, with their port labels."""
+
+    name: str
+    lambda_nm: int
+    shapes: dict = field(default_factory=dict)
+    labels: list = field(default_factory=list)
+
+
+def _commands(text, path):
+    """Split CIF text into commands, dropping comments."""
+    depth = 0
+    cleaned = []
+    for character in text:
+        if character == "(":
+            depth += 1
+        elif character == ")":
+            depth -= 1
+            if depth < 0:
+                raise RetargetError(f"{path}: unbalanced ')' in a comment")
+        elif depth == 0:
+            cleaned.append(character)
+    if depth:
+        raise RetargetError(f"{path}: unclosed comment")
+    parts = [part.strip() for part in "".join(cleaned).split(";")]
+    parts = [part for part in parts if part]
+    if not parts or parts[-1] != "E":
+        raise RetargetError(f"{path}: no End command")
+    return parts
+
+
+def _integers(words, count, path, command):
+    if len(words) < count:
+        raise RetargetError(f"{path}: '{command}' needs {count} numbers")
+    try:
+        return [int(word) for word in words[:count]]
+    except ValueError as error:
+        raise RetargetError(f"{path}: '{command}' has a non-integer value") from error
+
+
+def read(path, lambda_nm=100):
+    """Read one CIF symbol; coordinates become nm and must lie on the lambda grid."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise RetargetError(f"cannot read source {path}: {error}") from error
+    commands = _commands(text, path)
+    source = Source(name=path.stem, lambda_nm=lambda_nm)
+    scale = None
+    layer = None
+    in_symbol = False
+
+    def convert(value, command):
+        # CIF units are 10 nm, scaled by the symbol's DS a/b
+        numerator, denominator = scale
+        nm = value * numerator * 10
+        if nm % denominator:
+            raise RetargetError(f"{path}: '{command}' lies off the nm grid")
+        nm //= denominator
+        if nm % lambda_nm:
+            raise RetargetError(f"{path}: '{command}' coordinate {nm} nm is off the {lambda_nm} nm lambda grid")
+        return nm
+
+    for command in commands:
+        words = command.replace(",", " ").split()
+        head = words[0]
+        if head == "DS":
+            if in_symbol:
+                raise RetargetError(f"{path}: nested DS")
+            _integers(words[1:], 1, path, command)
+            extra = words[2:]
+            scale = (1, 1)
+            if extra:
+                a, b = _integers(extra, 2, path, command)
+                if a <= 0 or b <= 0:
+                    raise RetargetError(f"{path}: bad DS scale in '{command}'")
+                scale = (a, b)
+            in_symbol = True
+        elif head == "DF":
+            in_symbol = False
+        elif head == "E":
+            break
+        elif head == "9":
+            if len(words) != 2:
+                raise RetargetError(f"{path}: garbled name command '{command}'")
+            source.name = words[1]
+        elif head == "L":
+            if len(words) != 2:
+                raise RetargetError(f"{path}: garbled layer command '{command}'")
+            if words[1] not in CIF_LAYERS:
+                raise RetargetError(f"{path}: unknown layer {words[1]}")
+            layer = words[1]
+        elif head == "B":
+            if scale is None or layer is None:
+                raise RetargetError(f"{path}: box before DS or L: '{command}'")
+            length, width, cx, cy = _integers(words[1:], 4, path, command)
+            if len(words) > 5:
+                direction = _integers(words[5:], 2, path, command)
+                if direction[0] == 0 and direction[1] != 0:
+                    length, width = width, length
+                elif direction[1] != 0 or direction[0] == 0:
+                    raise RetargetError(f"{path}: inclined box '{command}'")
+            if length <= 0 or width <= 0:
+                raise RetargetError(f"{path}: empty box '{command}'")
+            if length % 2 or width % 2:
+                # odd sizes put edges on half CIF units; scale both by 2 first
+                doubled = [convert(value, command) for value in (2 * cx - length, 2 * cy - width, 2 * cx + length, 2 * cy + width)]
+                if any(value % 2 for value in doubled):
+                    raise RetargetError(f"{path}: '{command}' lies off the grid")
+                x0, y0, x1, y1 = (value // 2 for value in doubled)
+                for value in (x0, y0, x1, y1):
+                    if value % lambda_nm:
+                        raise RetargetError(f"{path}: '{command}' is off the lambda grid")
+            else:
+                x0 = convert(cx - length // 2, command)
+                x1 = convert(cx + length // 2, command)
+                y0 = convert(cy - width // 2, command)
+                y1 = convert(cy + width // 2, command)
+            source.shapes.setdefault(CIF_LAYERS[layer], []).append([(x0, y0), (x1, y0), (x1, y1), (x0, y1)])
+        elif head == "P":
+            if scale is None or layer is None:
+                raise RetargetError(f"{path}: polygon before DS or L: '{command}'")
+            values = _integers(words[1:], len(words) - 1, path, command)
+            if len(values) < 8 or len(values) % 2:
+                raise RetargetError(f"{path}: garbled polygon '{command}'")
+            points = [(convert(values[i], command), convert(values[i + 1], command)) for i in range(0, len(values), 2)]
+            for index, point in enumerate(points):
+                following = points[(index + 1) % len(points)]
+                if point[0] != following[0] and point[1] != following[1]:
+                    raise RetargetError(f"{path}: inclined edge in '{command}'")
+            source.shapes.setdefault(CIF_LAYERS[layer], []).append(points)
+        elif head == "94":
+            if scale is None:
+                raise RetargetError(f"{path}: label before DS: '{command}'")
+            if len(words) < 4:
+                raise RetargetError(f"{path}: garbled label '{command}'")
+            x, y = _integers(words[2:], 2, path, command)
+            label_layer = words[4] if len(words) > 4 else layer
+            if label_layer not in LABEL_LAYERS:
+                raise RetargetError(f"{path}: label {words[1]} is not on a metal layer")
+            source.labels.append(Label(words[1], CIF_LAYERS[label_layer], convert(x, command), convert(y, command)))
+        elif head in ("W", "R", "C"):
+            raise RetargetError(f"{path}: '{head}' commands are not supported ('{command}')")
+        else:
+            raise RetargetError(f"{path}: garbled command '{command}'")
+    if scale is None:
+        raise RetargetError(f"{path}: no DS symbol")
+    if not source.shapes:
+        raise RetargetError(f"{path}: no shapes")
+    return source

@@ -1,0 +1,165 @@
+"""Kit data."""
+
+import json
+import math
+import os
+import re
+from pathlib import Path
+
+from . import GRID_NM, RetargetError
+
+KIT_NAME = "ihp-sg13g2"
+DRC_JSON = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+MAGIC_EXTRACT = "libs.tech/magic/ihp-sg13g2-extract.tech"
+
+# layers the compactor draws; names as in ihp-gdsfactory's layers.yaml
+LAYER_NAMES = (
+    "NWelldrawing", "Activdrawing", "pSDdrawing", "GatPolydrawing", "Contdrawing",
+    "Metal1drawing", "Metal1pin", "Metal1text", "Via1drawing", "Metal2drawing",
+    "Metal2pin", "Metal2text", "prBoundarydrawing",
+)
+
+
+def kit_root(kit=KIT_NAME, pdk_root=None):
+    """Return the kit folder under PDK_ROOT, or stop on an unknown kit."""
+    if kit != KIT_NAME:
+        raise RetargetError(f"unknown kit '{kit}': only {KIT_NAME} is supported")
+    root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")) / kit
+    if not root.is_dir():
+        raise RetargetError(f"kit folder {root} not found (set PDK_ROOT)")
+    return root
+
+
+def to_nm(value, name):
+    """Convert a length in um to integer nm on the 5 nm grid."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise RetargetError(f"rule {name}: value {value!r} is not a number")
+    nm = round(value * 1000)
+    if abs(nm - value * 1000) > 1e-6 or nm % GRID_NM:
+        raise RetargetError(f"rule {name}: {value} um is not on the {GRID_NM} nm grid")
+    return nm
+
+
+def area_length_nm(area_um2, width_nm):
+    """Least length on the grid that gives at least area_um2 at width_nm."""
+    need = area_um2 * 1e6 / width_nm
+    length = math.ceil(need / GRID_NM - 1e-9) * GRID_NM
+    # guard against float error at exact multiples
+    while length * width_nm < round(area_um2 * 1e6):
+        length += GRID_NM
+    return length
+
+
+class Tech:
+    """Rule values by kit rule name, layer numbers and sheet resistances."""
+
+    def __init__(self, rules, layers, sheet_mohm, sheet_gaps=()):
+        self._rules = rules
+        self.layers = layers
+        self.sheet_mohm = sheet_mohm
+        self.sheet_gaps = tuple(sheet_gaps)
+
+    @staticmethod
+    def key(name):
+        return name.replace(".", "_")
+
+    def raw(self, name):
+        key = self.key(name)
+        if key not in self._rules:
+            raise RetargetError(f"rule {name} (key {key}) is missing from the kit's DRC data")
+        return self._rules[key]
+
+    def length(self, name):
+        """A length rule in integer nm."""
+        return to_nm(self.raw(name), name)
+
+    def area(self, name):
+        """An area rule in um2, kept as an area."""
+        value = self.raw(name)
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise RetargetError(f"rule {name}: value {value!r} is not a number")
+        return float(value)
+
+    def layer(self, name):
+        if name not in self.layers:
+            raise RetargetError(f"layer {name} is not in the layer table")
+        return self.layers[name]
+
+
+def read_rules(path):
+    try:
+        data = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise RetargetError(f"cannot read kit DRC data {path}: {error}") from error
+    rules = data.get("drc_rules") if isinstance(data, dict) else None
+    if not isinstance(rules, dict):
+        raise RetargetError(f"{path}: no drc_rules table")
+    return rules
+
+
+def read_layers(path):
+    """Read the 'layer: [number, datatype]' of each view in ihp-gdsfactory's layers.yaml."""
+    layers = {}
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise RetargetError(f"cannot read layer table {path}: {error}") from error
+    name_line = re.compile(r"^  ([A-Za-z0-9_]+):\s*$")
+    layer_line = re.compile(r"^    layer:\s*\[\s*(\d+)\s*,\s*(\d+)\s*\]\s*$")
+    name = None
+    for line in text.splitlines():
+        match = name_line.match(line)
+        if match:
+            name = match.group(1)
+            continue
+        match = layer_line.match(line)
+        if match and name:
+            layers[name] = (int(match.group(1)), int(match.group(2)))
+            name = None
+    missing = [name for name in LAYER_NAMES if name not in layers]
+    if missing:
+        raise RetargetError(f"{path}: layers {', '.join(missing)} not found")
+    return layers
+
+
+def read_sheet_resistance(path):
+    """Metal sheet resistances in mohm/sq from the first style of Magic's extract tech."""
+    sheet = {}
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise RetargetError(f"cannot read {path}: {error}") from error
+    pattern = re.compile(r"^\s*resist\s+\(allm(\d)\)/metal\d\s+(\d+)")
+    for line in lines:
+        if sheet and line.strip().startswith("style"):
+            break
+        match = pattern.match(line)
+        if match:
+            sheet.setdefault(f"Metal{match.group(1)}", int(match.group(2)))
+    if "Metal1" not in sheet or "Metal2" not in sheet:
+        raise RetargetError(f"{path}: no Metal1 or Metal2 sheet resistance")
+    return sheet
+
+
+def layer_table_path():
+    """Find ihp-gdsfactory's layers.yaml without importing the package."""
+    import importlib.util
+
+    spec = importlib.util.find_spec("ihp")
+    if spec is None or not spec.submodule_search_locations:
+        raise RetargetError("ihp-gdsfactory is not installed (package 'ihp')")
+    for folder in spec.submodule_search_locations:
+        path = Path(folder) / "layers.yaml"
+        if path.is_file():
+            return path
+    raise RetargetError("ihp-gdsfactory has no layers.yaml")
+
+
+def load(kit=KIT_NAME, pdk_root=None, layers_path=None):
+    root = kit_root(kit, pdk_root)
+    rules = read_rules(root / DRC_JSON)
+    layers = read_layers(layers_path or layer_table_path())
+    sheet = read_sheet_resistance(root / MAGIC_EXTRACT)
+    # poly and Activ have no sheet value in Magic's tech file
+    gaps = ("GatPoly", "Activ")
+    return Tech(rules, layers, sheet, gaps)

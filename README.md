@@ -1,0 +1,56 @@
+# sable-retarget
+
+sable-retarget migrates standard cells into IHP SG13G2 by layout compaction, in the manner of the thesis "TECHMIG: A Layout Tool for Technology Migration" (IIT Kanpur, 1998). You draw a cell once, loosely, on a lambda grid in CIF. The `retarget` command reads the source, builds a horizontal and a vertical constraint graph from the kit's rule values, solves them by longest path and writes a legal layout that keeps the source topology. It builds the library sable8t on an 8-track row of 3.36 um.
+
+## Set-up and build
+
+You need a machine with the tools below. Then build every cell with
+
+```
+make
+```
+
+The first run creates a Python 3.12 environment in `.venv` with uv and installs the pinned packages of `pyproject.toml`. The build writes GDS to `build/gds/`, LEF to `build/lef/` and a compaction report per cell to `build/report/`. It never writes into the committed views. Run `make views` to copy a fresh build over `lef/` when you mean to change them.
+
+To retarget one cell by itself:
+
+```
+.venv/bin/python -m retarget.cli source/inv_1.toml
+```
+
+The command exits with status 1 on an input error and with status 2 when the constraints cannot all hold. It then prints the arcs of one positive cycle and leaves no GDS at the output path.
+
+## Tests and sign-off
+
+```
+make test
+```
+
+This builds the cells, runs pytest and then `signoff run signoff/sable8t.toml`, printing the time of each stage. `.ci/run` installs the Debian packages it needs and calls the same command.
+
+Only a last line of `SIGNOFF PASS` from `signoff run` means the library is signed off. While items of the mission are not built yet, the run ends `SIGNOFF OPEN`, and every open item stands with its reason in `signoff/pending`, which CI prints.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off: the kit's DRC, LVS, extraction, abutment, LEF and Liberty checks |
+| IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | rule values, layer numbers, models, DRC deck |
+| KLayout, Magic, Netgen, ngspice | run by `signoff` |
+| Python 3.12 (pyenv), uv | the package environment; `mk/env.mk` installs uv |
+| GNU make, rsync | the build and the lock copy |
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `retarget/` | the compactor |
+| `rules/sg13g2.rules` | rule table in TECHMIG edge notation, see `doc/rules.md` |
+| `rows/sable8t.toml` | row template, see `doc/row.md` |
+| `source/` | source cells (`CELL.cif`) and their settings (`CELL.toml`) |
+| `cells/` | schematics, written from the circuit |
+| `verilog/`, `lef/` | committed views |
+| `platform/` | the row's SITE and track file |
+| `signoff/` | the locked limits, the configuration and `pending` |
+| `tests/` | pytest, with inputs in `tests/cases/` |
+| `doc/` | user guides and the design review table |
