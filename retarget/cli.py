@@ -25,13 +25,14 @@ def parse(argv):
 
 
 def run_cell(path, args, tech, row, rule_list, classes):
-    settings = settings_module.read(path, row)
-    gds = args.out / f"{settings.cell}.gds"
-    abstract = args.lef / f"{settings.cell}.lef"
+    name = settings_module.cell_name(path, row)
+    gds = args.out / f"{name}.gds"
+    abstract = args.lef / f"{name}.lef"
 
     # remove stale views, so a failed run leaves none
     gds.unlink(missing_ok=True)
     abstract.unlink(missing_ok=True)
+    settings = settings_module.read(path, row)
     started = time.monotonic()
     drawn = source.read(settings.source, row.lambda_nm)
     cell = layout.build(drawn, settings, row, classes)

@@ -101,7 +101,11 @@ def compact(cell, context, rounds=3):
 
 
 def verify(cell, context):
-    """Generate both graphs again on the final layout and check every arc."""
+    """Generate both graphs again on the final layout, check every arc and every area rule."""
+    for polygon in cell.polygons:
+        for rule in context.rules:
+            if rule.kind == "area" and rule.first in polygon.classes and polygon.area() < round(rule.area_um2 * 1e6):
+                raise RetargetError(f"{cell.name}: {polygon.name} has {polygon.area() / 1e6} um2, under {rule.name}")
     for axis in ("x", "y"):
         graph = build_graph(cell, axis, context)
         size = context.width if axis == "x" else context.row.height

@@ -162,6 +162,8 @@ def build(source, settings, row, classes):
             raise RetargetError(f"{polygon.name}: the {polygon.kind} must be one rectangle")
         if polygon.kind == "band" and "band" not in polygon.classes:
             raise RetargetError(f"{polygon.name}: a full-width pSD must lie in NWell")
+        if polygon.kind != "band" and "band" in polygon.classes:
+            raise RetargetError(f"{polygon.name}: a pSD in NWell must be the band and span the cell")
 
     # contacts and vias record the axis their metal runs along
     for cut in cell.polygons:

@@ -63,6 +63,9 @@ def read(path, tech):
         words = text.split()
         if words[0] == "class":
             definition = parse_class(words, number, path)
+            for word, other in definition.terms:
+                if word != "rail" and other not in BASE_LAYERS and other not in classes:
+                    raise RetargetError(f"{path}:{number}: class {definition.name} names unknown layer or class '{other}'")
             classes[definition.name] = definition
             continue
         if len(words) not in (3, 4):

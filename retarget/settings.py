@@ -39,6 +39,15 @@ class Settings:
     balance: list = field(default_factory=list)
 
 
+def cell_name(path, row):
+    """The cell a settings file names, read leniently, so that stale views can be removed first."""
+    try:
+        cell = tomllib.loads(Path(path).read_text()).get("cell")
+    except (OSError, tomllib.TOMLDecodeError):
+        cell = None
+    return cell if isinstance(cell, str) and cell else f"{row.name}_{Path(path).stem}"
+
+
 def read(path, row):
     path = Path(path)
     try:
@@ -48,11 +57,16 @@ def read(path, row):
     cell = data.get("cell")
     if not isinstance(cell, str) or not cell.startswith(row.name + "_"):
         raise RetargetError(f"{path}: 'cell' must name a {row.name}_ cell")
-    source = path.with_name(data.get("source", path.stem + ".cif"))
-    settings = Settings(cell=cell, source=source)
+    source_name = data.get("source", path.stem + ".cif")
+    if not isinstance(source_name, str):
+        raise RetargetError(f"{path}: 'source' must be a file name")
+    settings = Settings(cell=cell, source=path.parent / source_name)
 
     # transistor table
-    for entry in data.get("transistor", []):
+    table = data.get("transistor", [])
+    if not isinstance(table, list) or not all(isinstance(entry, dict) for entry in table):
+        raise RetargetError(f"{path}: write each transistor as a [[transistor]] table")
+    for entry in table:
         try:
             name, kind, at = entry["name"], entry["type"], entry["at"]
             width = to_nm(entry["w_um"], f"{name} w_um")
@@ -61,7 +75,9 @@ def read(path, row):
             raise RetargetError(f"{path}: transistor entry lacks {error}") from error
         if kind not in ("nmos", "pmos"):
             raise RetargetError(f"{path}: transistor {name} has type {kind!r}")
-        if len(at) != 2 or not all(isinstance(value, int) for value in at):
+        if width <= 0 or length <= 0:
+            raise RetargetError(f"{path}: transistor {name} needs a positive W and L")
+        if not isinstance(at, list) or len(at) != 2 or not all(type(value) is int for value in at):
             raise RetargetError(f"{path}: transistor {name} 'at' must be two whole lambda values")
         settings.transistors.append(
             Transistor(name, kind, (at[0] * row.lambda_nm, at[1] * row.lambda_nm), width, length)
@@ -75,8 +91,10 @@ def read(path, row):
             raise RetargetError(f"{path}: pin {name} needs 'track', 'row' and 'direction'") from error
         if direction not in DIRECTIONS:
             raise RetargetError(f"{path}: pin {name} has direction {direction!r}")
-        if not isinstance(track, int) or track < 0:
+        if type(track) is not int or track < 0:
             raise RetargetError(f"{path}: pin {name} has Metal2 track {track!r}")
+        if type(metal1_row) is not int:
+            raise RetargetError(f"{path}: pin {name} has Metal1 track {metal1_row!r}")
         y = row.track_y(metal1_row)
         settings.pins[name] = Pin(name, track, metal1_row, row.track_x(track), y, direction)
     settings.balance = data.get("balance", [])

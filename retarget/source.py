@@ -100,6 +100,8 @@ def read(path, lambda_nm=100):
         if head == "DS":
             if in_symbol:
                 raise RetargetError(f"{path}: nested DS")
+            if scale is not None:
+                raise RetargetError(f"{path}: a source holds one symbol")
             _integers(words[1:], 1, path, command)
             extra = words[2:]
             scale = (1, 1)
@@ -168,7 +170,8 @@ def read(path, lambda_nm=100):
             if len(words) < 4:
                 raise RetargetError(f"{path}: garbled label '{command}'")
             x, y = _integers(words[2:], 2, path, command)
-            label_layer = words[4] if len(words) > 4 else layer
+            # KLayout writes a text size as the fifth word; a layer name there overrides L
+            label_layer = words[4] if len(words) > 4 and words[4] in CIF_LAYERS else layer
             if label_layer not in LABEL_LAYERS:
                 raise RetargetError(f"{path}: label {words[1]} is not on a metal layer")
             source.labels.append(Label(words[1], CIF_LAYERS[label_layer], convert(x, command), convert(y, command)))

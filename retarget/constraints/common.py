@@ -11,7 +11,3 @@ def rules_for(context, kind, first, second):
             if best is None or rule.value > best.value:
                 best = rule
     return best
-
-
-def facing(edges, axis):
-    return [edge for edge in edges if edge.axis == axis]

@@ -58,11 +58,30 @@ def generate(cell, graph, context, skip=()):
                     area = candidate
         if area is None or "area" in skip:
             continue
-        x0, y0, x1, y1 = polygon.bbox()
         if not polygon.is_box() and polygon.area() >= 2 * area.area_um2 * 1e6:
             continue
-        across = (y1 - y0) if axis == "x" else (x1 - x0)
-        need = area_length_nm(area.area_um2, max(across, 1))
-        low = min(polygon.axis_edges(axis), key=lambda edge: edge.pos)
-        high = max(polygon.axis_edges(axis), key=lambda edge: edge.pos)
+        low, high, thickness = widest_slab(polygon, axis)
+        need = area_length_nm(area.area_um2, max(thickness, 1))
         graph.add(low, high, need, "area", area.name)
+
+
+def widest_slab(polygon, axis):
+    """The material run along axis in the thickest slab across it.
+
+    Holding that one run to area / thickness is enough for the whole polygon's area.
+    """
+    other = "y" if axis == "x" else "x"
+    cuts = sorted({edge.pos for edge in polygon.axis_edges(other)})
+    best = None
+    for start, end in zip(cuts, cuts[1:]):
+        middle2 = start + end
+        crossing = sorted(
+            (edge for edge in polygon.axis_edges(axis) if 2 * edge.span()[0] < middle2 < 2 * edge.span()[1]),
+            key=lambda edge: edge.pos,
+        )
+        for low, high in zip(crossing[0::2], crossing[1::2]):
+            key = (end - start, high.pos - low.pos)
+            if best is None or key > best[0]:
+                best = (key, low, high)
+    (thickness, _), low, high = best
+    return low, high, thickness

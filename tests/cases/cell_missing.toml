@@ -1,0 +1,2 @@
+# no cell name
+source = "inv_1.cif"

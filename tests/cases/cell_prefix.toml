@@ -1,0 +1,2 @@
+# cell named outside the library
+cell = "inv_1"

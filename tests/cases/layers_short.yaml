@@ -1,0 +1,5 @@
+layers:
+  Metal1drawing:
+    layer: [8, 0]
+  Metal1pin:
+    layer: [8, 2]

@@ -1,0 +1,3 @@
+cell = "sable8t_garbled"
+[pins.A
+track = 0

@@ -1,0 +1,9 @@
+# negative W
+cell = "sable8t_transistor_negative"
+
+[[transistor]]
+name = "MN0"
+type = "nmos"
+at = [16, 14]
+w_um = -0.74
+l_um = 0.13

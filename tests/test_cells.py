@@ -1,0 +1,113 @@
+"""Project cells built through the compactor."""
+
+from pathlib import Path
+from types import SimpleNamespace
+
+import klayout.db as db
+import pytest
+
+from retarget import compact, layout, settings as settings_module, source
+from retarget.graph import SINK
+from retarget.solve import longest_path, lp_minimum
+
+ROOT = Path(__file__).resolve().parents[1]
+SETTINGS = sorted((ROOT / "source").glob("*.toml"))
+SHARED_KINDS = ("rail", "nwell", "band")
+
+
+def minimum(graph):
+    """Least size by longest path and by GLOP."""
+    return longest_path(graph)[SINK], round(lp_minimum(graph))
+
+
+def build(path, tech, row, rule_table):
+    """Read, compact and keep the least sizes before and after."""
+    rules, classes = rule_table
+    settings = settings_module.read(path, row)
+    cell = layout.build(source.read(settings.source, row.lambda_nm), settings, row, classes)
+    context = compact.Context(rules, row, row.landing(tech))
+    before = {axis: minimum(compact.build_graph(cell, axis, context)) for axis in "xy"}
+    result = compact.compact(cell, context)
+    after = {axis: minimum(compact.build_graph(cell, axis, context)) for axis in "xy"}
+    return SimpleNamespace(settings=settings, cell=cell, context=context, result=result, before=before, after=after)
+
+
+@pytest.fixture(scope="module", params=SETTINGS, ids=lambda path: path.stem)
+def built(request, tech, row, rule_table):
+    return build(request.param, tech, row, rule_table)
+
+
+def test_cells_found():
+    assert {path.stem for path in SETTINGS} >= {"inv_1", "fill_1", "tap"}
+
+
+# compare GLOP with longest path
+@pytest.mark.parametrize("axis", "xy")
+@pytest.mark.parametrize("state", ["before", "after"])
+def test_longest_path_equals_lp(built, axis, state):
+    longest, lp = getattr(built, state)[axis]
+    assert longest == lp
+
+
+def test_size_on_row(built, row):
+    assert built.result.height == row.height
+    assert built.result.width % row.site_width == 0
+    assert built.result.width >= built.after["x"][0]
+
+
+# check DR-3: inv_1 in three sites
+def test_inv_1_three_sites(tech, row, rule_table):
+    assert build(ROOT / "source" / "inv_1.toml", tech, row, rule_table).result.width == 1440
+
+
+def test_edges_on_grid(built):
+    for polygon in built.cell.polygons:
+        for edge in polygon.edges:
+            assert edge.pos % 5 == 0, edge.name
+
+
+def test_margins_from_cell_edges(built, row):
+    width, height = built.result.width, built.result.height
+    for polygon in built.cell.polygons:
+        if polygon.kind in SHARED_KINDS:
+            continue
+        margin = max(row.margins.get(name, 0) for name in polygon.classes)
+        x0, y0, x1, y1 = polygon.bbox()
+        assert min(x0, y0, width - x1, height - y1) >= margin, polygon.name
+
+
+def test_transistor_sizes(built):
+    for device in built.cell.transistors:
+        low, high = device.length_edges
+        assert high.pos - low.pos == device.length, device.name
+        low, high = device.width_edges
+        assert high.pos - low.pos == device.width, device.name
+
+
+# check DR-10 landing boxes
+def test_landing_boxes(built, row, tech):
+    box_width, box_height = row.landing(tech)
+    for landing in built.cell.landings:
+        pin = built.settings.pins[landing.pin]
+        assert landing.box.bbox() == (pin.x - box_width // 2, pin.y - box_height // 2, pin.x + box_width // 2, pin.y + box_height // 2)
+        metal = db.Region(db.Polygon([db.Point(x, y) for x, y in landing.polygon.points()]))
+        marker = db.Region(db.Polygon([db.Point(x, y) for x, y in landing.box.points()]))
+        assert (marker - metal).is_empty(), landing.pin
+
+
+def test_rails_and_wells_fixed(built, row):
+    width = built.result.width
+    for polygon in built.cell.polygons:
+        x0, y0, x1, y1 = polygon.bbox()
+        if polygon.kind == "nwell":
+            overhang = row.nwell["side_overhang_nm"]
+            assert (x0, y0, x1, y1) == (-overhang, row.nwell["bottom_nm"], width + overhang, row.nwell["top_nm"])
+        elif polygon.kind == "band":
+            overhang = row.band["side_overhang_nm"]
+            assert (x0, y0, x1, y1) == (-overhang, row.band["bottom_nm"], width + overhang, row.band["top_nm"])
+        elif polygon.kind == "rail":
+            centre, half = row.rails[polygon.net], row.rail_width // 2
+            outer, expected = (y0, centre - half) if centre == 0 else (y1, centre + half)
+            assert (x0, x1, outer) == (0, width, expected), polygon.name
+            inner_edges = [edge.pos for edge in polygon.axis_edges("y") if getattr(edge, "band", False)]
+            assert inner_edges and set(inner_edges) == {centre + half if centre == 0 else centre - half}, polygon.name

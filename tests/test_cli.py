@@ -1,0 +1,102 @@
+"""retarget command tests."""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+
+def command(settings, folder):
+    return [sys.executable, "-m", "retarget.cli", str(settings), "--out", str(folder / "gds"),
+            "--lef", str(folder / "lef"), "--report", str(folder / "report")]
+
+
+def run(settings, folder):
+    return subprocess.run(command(settings, folder), cwd=ROOT, capture_output=True, text=True, timeout=300)
+
+
+def stale(folder, cell):
+    """A GDS left from an earlier run at the output path."""
+    path = folder / "gds" / f"{cell}.gds"
+    path.parent.mkdir(parents=True)
+    path.write_bytes(b"stale")
+    return path
+
+
+def test_positive_cycle_exit(tmp_path):
+    gds = stale(tmp_path, "sable8t_positive_cycle")
+    done = run(CASES / "positive_cycle.toml", tmp_path)
+    assert done.returncode == 2, done.stderr
+    assert "positive cycle in the y graph" in done.stderr
+    for arc in ("transistor MN0 W", "enclose Gat.c", "margin GatPoly", "T -> S  -3360 nm  user cell height"):
+        assert arc in done.stderr
+    assert "Traceback" not in done.stderr
+    assert not gds.exists()
+
+
+# stop on a source error
+def test_source_error_exit(tmp_path):
+    settings = tmp_path / "broken.toml"
+    settings.write_text('cell = "sable8t_broken"\nsource = "cif_no_end.cif"\n')
+    (tmp_path / "cif_no_end.cif").write_text((CASES / "cif_no_end.cif").read_text())
+    gds = stale(tmp_path, "sable8t_broken")
+    done = run(settings, tmp_path)
+    assert done.returncode == 1, done.stderr
+    assert "no End command" in done.stderr
+    assert not gds.exists()
+
+
+# stop on a settings error, removing the old GDS
+def test_settings_error_exit(tmp_path):
+    gds = stale(tmp_path, "sable8t_pin_row_1")
+    done = run(CASES / "pin_row_1.toml", tmp_path)
+    assert done.returncode == 1, done.stderr
+    assert "Metal1 track 1 cannot hold a pin" in done.stderr
+    assert "Traceback" not in done.stderr
+    assert not gds.exists()
+
+
+def shapes(path):
+    """Cell name, polygons and texts by layer of a GDS file."""
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    found = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        region = db.Region(top.begin_shapes_rec(index))
+        texts = sorted(
+            (shape.text_string, shape.text_pos.x, shape.text_pos.y)
+            for shape in top.shapes(index).each() if shape.is_text()
+        )
+        found[(info.layer, info.datatype)] = (sorted(str(polygon) for polygon in region.merged().each()), texts)
+    return top.name, layout.dbu, found
+
+
+@pytest.fixture(scope="module")
+def two_builds(tmp_path_factory):
+    """inv_1 built twice, in two processes at once."""
+    folders = [tmp_path_factory.mktemp(name) for name in ("first", "second")]
+    settings = ROOT / "source" / "inv_1.toml"
+    processes = [subprocess.Popen(command(settings, folder), cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+                 for folder in folders]
+    for process in processes:
+        _, error = process.communicate(timeout=300)
+        assert process.returncode == 0, error
+    return folders
+
+
+def test_same_gds_geometry_twice(two_builds):
+    first, second = (shapes(folder / "gds" / "sable8t_inv_1.gds") for folder in two_builds)
+    assert first[0] == "sable8t_inv_1"
+    assert first == second
+
+
+def test_build_writes_report(two_builds):
+    report = two_builds[0] / "report" / "sable8t_inv_1.json"
+    assert '"width_nm": 1440' in report.read_text()

@@ -1,0 +1,103 @@
+"""Enclosure and extension tests."""
+
+import pytest
+
+from retarget.constraints import overlap
+from retarget.geometry import box, from_points
+from retarget.graph import Graph
+from retarget.rules import Rule
+
+# Activ concave at (600, 400)
+ACTIV_L = [(0, 0), (1000, 0), (1000, 400), (600, 400), (600, 1000), (0, 1000)]
+
+
+def named(arcs):
+    """Arcs as (tail layer, tail side, tail position, head layer, head side, head position)."""
+    side = {("x", 1): "left", ("x", -1): "right", ("y", 1): "bottom", ("y", -1): "top"}
+    return sorted(
+        (tail.poly.layer, side[(tail.axis, tail.inside)], tail.pos, head.poly.layer, side[(head.axis, head.inside)], head.pos)
+        for tail, head in arcs
+    )
+
+
+# enclose a contact on each side
+def test_contact_in_activ():
+    activ = box("Activ", 0, 0, 1000, 600)
+    contact = box("Cont", 400, 200, 560, 360)
+    assert named(overlap.enclosure_arcs(activ, contact, "x", 70)) == [
+        ("Activ", "left", 0, "Cont", "left", 400),
+        ("Cont", "right", 560, "Activ", "right", 1000),
+    ]
+    assert named(overlap.enclosure_arcs(activ, contact, "y", 70)) == [
+        ("Activ", "bottom", 0, "Cont", "bottom", 200),
+        ("Cont", "top", 360, "Activ", "top", 600),
+    ]
+
+
+# catch a corner 40 nm away
+def test_concave_corner_in_window():
+    activ = from_points(ACTIV_L, "Activ")
+    contact = box("Cont", 400, 200, 560, 360)
+    assert named(overlap.enclosure_arcs(activ, contact, "x", 70)) == [
+        ("Activ", "left", 0, "Cont", "left", 400),
+        ("Cont", "right", 560, "Activ", "right", 600),
+        ("Cont", "right", 560, "Activ", "right", 1000),
+    ]
+    assert named(overlap.enclosure_arcs(activ, contact, "y", 70)) == [
+        ("Activ", "bottom", 0, "Cont", "bottom", 200),
+        ("Cont", "top", 360, "Activ", "top", 400),
+        ("Cont", "top", 360, "Activ", "top", 1000),
+    ]
+
+
+# pass a corner 75 nm away
+def test_concave_corner_past_window():
+    activ = from_points(ACTIV_L, "Activ")
+    contact = box("Cont", 400, 165, 560, 325)
+    assert named(overlap.enclosure_arcs(activ, contact, "x", 70)) == [
+        ("Activ", "left", 0, "Cont", "left", 400),
+        ("Cont", "right", 560, "Activ", "right", 1000),
+    ]
+
+
+# catch a corner 70 nm away
+def test_concave_corner_at_window():
+    activ = from_points(ACTIV_L, "Activ")
+    contact = box("Cont", 400, 170, 560, 330)
+    assert ("Cont", "right", 560, "Activ", "right", 600) in named(overlap.enclosure_arcs(activ, contact, "x", 70))
+
+
+def test_generate_takes_rule_and_cache(make_cell, make_context):
+    cell = make_cell(("Activ", (0, 0, 1000, 600)), ("Cont", (400, 200, 560, 360)))
+    context = make_context([Rule("enclose", "Activ", "Cont", "Cnt.c", 70)])
+    graph = Graph("x", cell.edges("x"))
+    overlap.generate(cell, graph, context)
+    assert sorted((arc.weight, arc.kind, arc.note) for arc in graph.arc_list()) == [(70, "enclose", "Cnt.c")] * 2
+    assert len(cell.enclosures) == 1
+
+
+# keep the larger enclosure
+@pytest.mark.parametrize("order", [1, -1])
+def test_larger_enclosure_wins(make_cell, make_context, order):
+    rules = [Rule("enclose", "Activ", "Cont", "Cnt.c", 70), Rule("enclose", "Activ", "Cont", "Other.c", 90)][::order]
+    cell = make_cell(("Activ", (0, 0, 1000, 600)), ("Cont", (400, 200, 560, 360)))
+    graph = Graph("x", cell.edges("x"))
+    overlap.generate(cell, graph, make_context(rules))
+    assert sorted(arc.weight for arc in graph.arc_list()) == [90, 90]
+
+
+# apply end caps along the run
+@pytest.mark.parametrize("run, axis, count", [("x", "x", 2), ("x", "y", 0), ("y", "y", 2), ("both", "y", 2)])
+def test_end_cap_on_run_axis(make_cell, make_context, run, axis, count):
+    cell = make_cell(("Metal1", (0, 0, 1000, 600)), ("Cont", (400, 200, 560, 360)))
+    cell.polygons[1].run = {"Metal1": run}
+    graph = Graph(axis, cell.edges(axis))
+    overlap.generate(cell, graph, make_context([Rule("enclose", "Metal1", "Cont", "M1.c1", 50, qualifier="ends")]))
+    assert graph.count() == count
+
+
+def test_apart_shapes_get_no_arc(make_cell, make_context):
+    cell = make_cell(("Activ", (0, 0, 300, 300)), ("Cont", (400, 0, 560, 160)))
+    graph = Graph("x", cell.edges("x"))
+    overlap.generate(cell, graph, make_context([Rule("enclose", "Activ", "Cont", "Cnt.c", 70)]))
+    assert graph.count() == 0

@@ -1,0 +1,137 @@
+"""Spacing generator tests."""
+
+import pytest
+
+from retarget.constraints import spacing
+from retarget.geometry import box
+from retarget.graph import Graph
+from retarget.rules import Rule
+
+METAL_SPACE = Rule("space", "Metal1", "Metal1", "M1.b", 180)
+
+
+def right_edge(polygon):
+    return next(edge for edge in polygon.axis_edges("x") if edge.inside == -1)
+
+
+def left_edge(polygon):
+    return next(edge for edge in polygon.axis_edges("x") if edge.inside == 1)
+
+
+def arcs_between(graph, first, second):
+    """Arcs either way between two polygons' edges, as (kind, weight, rule)."""
+    mine = {edge.node for edge in first.edges}
+    theirs = {edge.node for edge in second.edges}
+    return sorted(
+        (arc.kind, arc.weight, arc.note) for arc in graph.arc_list()
+        if (arc.tail in mine and arc.head in theirs) or (arc.tail in theirs and arc.head in mine)
+    )
+
+
+def spacing_graph(cell, axis, context):
+    graph = Graph(axis, cell.edges(axis))
+    spacing.generate(cell, graph, context)
+    return graph
+
+
+# classify pairs by the shadow
+@pytest.mark.parametrize("low, kind", [
+    (200, "diag"),
+    (205, None),
+    (-200, "diag"),
+    (-205, None),
+    (100, "diag"),
+    (50, "space"),
+    (-50, "space"),
+])
+def test_shadow_window(low, kind):
+    near = right_edge(box("Metal1", 0, 0, 100, 100))
+    far = left_edge(box("Metal1", 200, low, 300, low + 100))
+    assert spacing.shadow(near, far)[0] == kind
+
+
+def test_shadow_needs_far_edge_ahead():
+    near = right_edge(box("Metal1", 0, 0, 100, 100))
+    behind = left_edge(box("Metal1", 100, 0, 200, 100))
+    assert spacing.shadow(near, behind) == (None, 0)
+
+
+# drop diagonal pairs already apart
+@pytest.mark.parametrize("low, arcs", [
+    (380, []),
+    (375, [("diag", 180, "M1.b")]),
+    (-380, []),
+    (-375, [("diag", 180, "M1.b")]),
+])
+def test_diagonal_pair_gap_across(make_cell, make_context, low, arcs):
+    cell = make_cell(("Metal1", (0, 0, 200, 200)), ("Metal1", (400, low, 600, low + 200)))
+    graph = spacing_graph(cell, "x", make_context([METAL_SPACE]))
+    assert arcs_between(graph, *cell.polygons) == arcs
+
+
+def test_facing_pair_gets_space_arc(make_cell, make_context):
+    cell = make_cell(("Metal1", (0, 0, 200, 200)), ("Metal1", (400, 100, 600, 300)))
+    graph = spacing_graph(cell, "x", make_context([METAL_SPACE]))
+    first, second = cell.polygons
+    arc = graph.arcs[(right_edge(first).node, left_edge(second).node)]
+    assert (arc.kind, arc.weight, arc.note) == ("space", 180, "M1.b")
+    assert graph.count() == 1
+
+
+# apply a rule either way
+@pytest.mark.parametrize("order", [1, -1])
+def test_rule_either_way(make_cell, make_context, order):
+    gate_space = Rule("space", "GatPoly", "Activ", "Gat.d", 70)
+    layers = ("GatPoly", "Activ")[::order]
+    cell = make_cell((layers[0], (0, 0, 200, 200)), (layers[1], (400, 0, 600, 200)))
+    graph = spacing_graph(cell, "x", make_context([gate_space]))
+    assert arcs_between(graph, *cell.polygons) == [("space", 70, "Gat.d")]
+
+
+# keep the larger direction
+@pytest.mark.parametrize("order", [1, -1])
+def test_larger_direction_wins(make_cell, make_context, order):
+    rules = [Rule("space", "GatPoly", "Activ", "Gat.d", 70), Rule("space", "Activ", "GatPoly", "Other.a", 90)][::order]
+    cell = make_cell(("GatPoly", (0, 0, 200, 200)), ("Activ", (400, 0, 600, 200)))
+    graph = spacing_graph(cell, "x", make_context(rules))
+    assert arcs_between(graph, *cell.polygons) == [("space", 90, "Other.a")]
+
+
+def test_no_rule_no_arc(make_cell, make_context):
+    cell = make_cell(("Metal1", (0, 0, 200, 200)), ("Metal2", (300, 0, 500, 200)))
+    graph = spacing_graph(cell, "x", make_context([METAL_SPACE]))
+    assert graph.count() == 0
+
+
+# space a notch
+def test_notch_of_one_polygon(make_cell, make_context):
+    points = [(0, 0), (500, 0), (500, 300), (400, 300), (400, 100), (100, 100), (100, 300), (0, 300)]
+    cell = make_cell(("Metal1", points))
+    graph = spacing_graph(cell, "x", make_context([METAL_SPACE]))
+    edges = {(edge.pos, edge.inside): edge for edge in cell.polygons[0].axis_edges("x")}
+    arc = graph.arcs[(edges[(100, -1)].node, edges[(400, 1)].node)]
+    assert (arc.kind, arc.weight) == ("space", 180)
+    assert graph.count() == 1
+
+
+# skip edges across material
+def test_no_arc_across_material(make_cell, make_context):
+    points = [(0, 0), (100, 0), (100, 100), (400, 100), (400, 300), (300, 300), (300, 200), (0, 200)]
+    cell = make_cell(("Metal1", points))
+    edges = {(edge.pos, edge.inside): edge for edge in cell.polygons[0].axis_edges("x")}
+    assert spacing.shadow(edges[(100, -1)], edges[(300, 1)])[0] == "diag"
+    graph = spacing_graph(cell, "x", make_context([METAL_SPACE]))
+    assert graph.count() == 0
+
+
+# space wide metal from rails
+def test_rail_inner_edge_takes_wide_space(make_cell, make_context):
+    rules = [METAL_SPACE, Rule("space", "rail", "Metal1", "M1.e", 220)]
+    cell = make_cell(("Metal1", (0, -220, 1000, 220)), ("Metal1", (300, 500, 500, 800)))
+    rail, wire = cell.polygons
+    rail.classes.add("rail")
+    rail.kind = "rail"
+    for edge in rail.axis_edges("y"):
+        edge.band = edge.inside == -1
+    graph = spacing_graph(cell, "y", make_context(rules))
+    assert arcs_between(graph, rail, wire) == [("space", 220, "M1.e")]

@@ -1,0 +1,126 @@
+"""Kit data tests."""
+
+import pytest
+
+from retarget import RetargetError, tech as tech_module
+from retarget.tech import Tech, area_length_nm, to_nm
+
+
+@pytest.fixture(scope="module")
+def small(cases):
+    """A made-up rule set read from a small DRC JSON."""
+    rules = tech_module.read_rules(cases / "drc_rules_small.json")
+    return Tech(rules, {}, {})
+
+
+# convert kit values
+@pytest.mark.parametrize("name, nm", [("M1.b", 180), ("Cnt.a", 160), ("Gat.d", 70), ("V1.c", 10), ("M1.c", 0), ("LU.a", 20000)])
+def test_kit_length_in_nm(tech, name, nm):
+    value = tech.length(name)
+    assert value == nm
+    assert isinstance(value, int)
+
+
+def test_kit_area_kept_as_area(tech):
+    assert tech.area("Act.d") == pytest.approx(0.122)
+    # refuse an area as a length
+    with pytest.raises(RetargetError, match=r"Act\.d"):
+        tech.length("Act.d")
+
+
+def test_kit_layer_numbers(tech):
+    assert tech.layer("Metal1drawing") == (8, 0)
+    assert tech.layer("Metal1pin") == (8, 2)
+    assert tech.layer("prBoundarydrawing") == (189, 0)
+    with pytest.raises(RetargetError, match="Metal9drawing"):
+        tech.layer("Metal9drawing")
+
+
+def test_kit_sheet_resistance(tech):
+    assert tech.sheet_mohm["Metal1"] > 0
+    assert tech.sheet_mohm["Metal2"] > 0
+
+
+# avoid float error at 0.07
+def test_length_without_float_error(small):
+    assert small.length("Len.a") == 70
+    assert small.length("Len.b") == 180
+
+
+@pytest.mark.parametrize("name", ["Off.a", "Fine.a"])
+def test_off_grid_length_fails(small, name):
+    with pytest.raises(RetargetError, match=rf"rule {name}: .* not on the 5 nm grid"):
+        small.length(name)
+
+
+@pytest.mark.parametrize("name", ["Text.a", "Flag.a"])
+def test_non_numeric_length_fails(small, name):
+    with pytest.raises(RetargetError, match=rf"rule {name}: value .* is not a number"):
+        small.length(name)
+
+
+def test_non_numeric_area_fails(small):
+    with pytest.raises(RetargetError, match=r"rule Area\.e: value 'large' is not a number"):
+        small.area("Area.e")
+
+
+@pytest.mark.parametrize("name", ["Gone.a", "M1.zz"])
+def test_missing_rule_fails(small, tech, name):
+    for table in (small, tech):
+        with pytest.raises(RetargetError, match=rf"rule {name} \(key {name.replace('.', '_')}\) is missing"):
+            table.length(name)
+
+
+def test_to_nm_rounds_once():
+    assert to_nm(0.07, "X.a") == 70
+    assert to_nm(0.315, "X.a") == 315
+    with pytest.raises(RetargetError, match=r"X\.a"):
+        to_nm(0.3151, "X.a")
+
+
+# round Act.d up to 0.815 um
+def test_area_length_just_under():
+    assert area_length_nm(0.122, 150) == 815
+    assert 810 * 150 < 0.122e6 <= 815 * 150
+
+
+# meet an area exactly
+@pytest.mark.parametrize("area, width, length", [(0.09, 150, 600), (0.09, 440, 205), (0.144, 200, 720), (0.25, 500, 500)])
+def test_area_length_exactly_at(area, width, length):
+    assert area_length_nm(area, width) == length
+    assert (length - 5) * width < round(area * 1e6) <= length * width
+
+
+def test_unknown_kit_fails():
+    with pytest.raises(RetargetError, match="unknown kit 'nokit'"):
+        tech_module.load("nokit")
+    with pytest.raises(RetargetError, match="unknown kit 'nokit'"):
+        tech_module.kit_root("nokit")
+
+
+def test_missing_kit_folder_fails(tmp_path):
+    with pytest.raises(RetargetError, match="not found"):
+        tech_module.kit_root(pdk_root=tmp_path)
+
+
+GARBLED_DRC_DATA = {
+    "drc_no_table.json": "no drc_rules table",
+    "drc_garbled.json": "cannot read kit DRC data",
+    "absent.json": "cannot read kit DRC data",
+}
+
+
+@pytest.mark.parametrize("name", GARBLED_DRC_DATA)
+def test_garbled_drc_data_fails(cases, name):
+    with pytest.raises(RetargetError, match=GARBLED_DRC_DATA[name]):
+        tech_module.read_rules(cases / name)
+
+
+def test_short_layer_table_fails(cases):
+    with pytest.raises(RetargetError, match="layers .*Activdrawing.* not found"):
+        tech_module.read_layers(cases / "layers_short.yaml")
+
+
+def test_sheet_resistance_without_metals_fails(cases):
+    with pytest.raises(RetargetError, match="no Metal1 or Metal2 sheet resistance"):
+        tech_module.read_sheet_resistance(cases / "layers_short.yaml")
