@@ -21,6 +21,8 @@ class PassRecord:
     round: int
     axis: str
     arcs_before: int
+    front_removed: int
+    triangle_removed: int
     arcs_after: int
     minimum: int
     diagonal: int
@@ -57,7 +59,8 @@ def solve_axis(cell, axis, context):
     """Solve one pass: least size first, then the size the row fixes."""
     graph = build_graph(cell, axis, context)
     before = graph.count()
-    graph.trim()
+    front = graph.trim_front()
+    triangles = graph.trim_triangles()
     after = graph.count()
     diagonal = graph.count("diag")
     position = longest_path(graph)
@@ -77,7 +80,7 @@ def solve_axis(cell, axis, context):
         if edge.pos != position[edge.node]:
             moved += 1
             edge.pos = position[edge.node]
-    return graph, PassRecord(0, axis, before, after, minimum, diagonal, moved), size
+    return graph, PassRecord(0, axis, before, front, triangles, after, minimum, diagonal, moved), size
 
 
 def compact(cell, context, rounds=3):

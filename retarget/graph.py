@@ -53,6 +53,45 @@ class Graph:
         return sum(1 for arc in self.arcs.values() if kind is None or arc.kind == kind)
 
     def trim(self):
+        """Remove implied arcs: first through the front relation, then by the triangle test."""
+        return self.trim_front() + self.trim_triangles()
+
+    def trim_front(self):
+        """Remove spacing arcs q -> e that a path q -> a -> b -> e implies, where b is in front of a.
+
+        This is the thesis's front relation (TECHMIG 2.3.2 and 2.3.5): a spacing arc to an edge
+        already reached through a neighbour and the polygon across it adds nothing.
+        """
+        outgoing = {}
+        for (tail, head) in self.arcs:
+            outgoing.setdefault(tail, set()).add(head)
+        removed = 0
+        for key in sorted(self.arcs):
+            arc = self.arcs.get(key)
+            if arc is None or arc.kind not in ("space", "diag"):
+                continue
+            tail, head = key
+            if self._front_path(tail, head, arc.weight, outgoing):
+                del self.arcs[key]
+                outgoing[tail].discard(head)
+                removed += 1
+        return removed
+
+    def _front_path(self, tail, head, weight, outgoing):
+        for near in sorted(outgoing.get(tail, ())):
+            first = self.arcs.get((tail, near))
+            if near == head or first is None or first.kind not in ("space", "diag"):
+                continue
+            for front in sorted(outgoing.get(near, ())):
+                second = self.arcs.get((near, front))
+                if second is None or second.kind != "width" or front == head:
+                    continue
+                third = self.arcs.get((front, head))
+                if third and first.weight + second.weight + third.weight >= weight:
+                    return True
+        return False
+
+    def trim_triangles(self):
         """Remove arcs i -> j that an arc pair i -> k -> j implies (TECHMIG 3.2.1)."""
         outgoing = {}
         for (tail, head) in self.arcs:

@@ -72,6 +72,6 @@ def read(path):
     for value in numbers:
         if not isinstance(value, int) or value % GRID_NM:
             raise RetargetError(f"row template {path}: {value!r} is not a whole number of {GRID_NM} nm")
-    if row.height != len(range(0, row.height, row.pins["metal1_pitch_nm"])) * row.pins["metal1_pitch_nm"]:
+    if row.height % row.pins["metal1_pitch_nm"]:
         raise RetargetError(f"row template {path}: height is not a whole number of Metal1 pitches")
     return row

@@ -36,7 +36,6 @@ class Settings:
     source: Path
     transistors: list = field(default_factory=list)
     pins: dict = field(default_factory=dict)
-    balance: list = field(default_factory=list)
 
 
 def cell_name(path, row):
@@ -97,5 +96,4 @@ def read(path, row):
             raise RetargetError(f"{path}: pin {name} has Metal1 track {metal1_row!r}")
         y = row.track_y(metal1_row)
         settings.pins[name] = Pin(name, track, metal1_row, row.track_x(track), y, direction)
-    settings.balance = data.get("balance", [])
     return settings

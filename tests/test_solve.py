@@ -195,3 +195,30 @@ def test_check_names_broken_arcs():
     graph, _ = graph_of("ab", [("S", "a", 10), ("a", "b", 20), ("b", "T", 0)])
     position = [0, 30, 10, 25]
     assert [(graph.names[arc.tail], graph.names[arc.head]) for arc in check(graph, position)] == [("a", "b")]
+
+
+def front_graph(across):
+    """q faces a, b is in front of a across a polygon of width 'across', and both q and b face e."""
+    graph, number = graph_of("qabe", [("q", "a", 180), ("b", "e", 180), ("q", "e", 500)])
+    graph.add(number["a"], number["b"], across, "width")
+    return graph
+
+
+# drop a spacing arc reached through the polygon in front
+def test_front_removes_spacing_arc_behind_a_polygon():
+    graph = front_graph(160)
+    assert graph.trim_front() == 1
+    assert ("q", "e") not in weights(graph)
+
+
+# keep it where the path through the polygon is weaker
+def test_front_keeps_stronger_spacing_arc():
+    graph = front_graph(135)
+    assert graph.trim_front() == 0
+    assert weights(graph)[("q", "e")] == 500
+
+
+# the triangle test alone does not see a three-arc path
+def test_triangles_miss_front_path():
+    graph = front_graph(160)
+    assert graph.trim_triangles() == 0

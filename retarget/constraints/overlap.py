@@ -1,7 +1,6 @@
 """Overlap and extension with a blow-out box (TECHMIG 2.4)."""
 
 
-
 def _overlapping(first, second):
     a = first.bbox()
     b = second.bbox()
