@@ -164,7 +164,11 @@ cases that held. The issue gave no severities, so none are entered here.
        band stops half of ``pSD.b`` short of the top edge, and the substrate
        tie's pSD has a top limit of 1.16 um.
      - sign-off's ``abutment`` check, which stacks mirrored rows, and the
-       template test ``tests/test_template.py``
+       template test ``tests/test_template.py``. The case was shown by a run:
+       with the top and bottom margins set to zero in a scratch copy, inv_1,
+       fill_1 and the tap each passed ``drc`` alone, and ``abutment`` failed
+       on ``Act.b``, ``Gat.d``, ``Cnt.f`` and ``pSD.a`` where mirrored rows
+       meet. With the margins it passes.
    * - 2
      - The five further mission cells (inv_4, buf_2, mux2_2, mux4_1 and
        ebufn_2) are not in the locked cell list.
@@ -182,8 +186,9 @@ cases that held. The issue gave no severities, so none are entered here.
    * - 4
      - The LEF carries no antenna data.
      - Done for the cells. ``retarget/lef.py`` writes ANTENNAGATEAREA and
-       ANTENNADIFFAREA for each signal pin. The long-net routing case belongs
-       to the block and is later work.
+       ANTENNADIFFAREA for each signal pin. For inv_1 they come out as
+       0.2418 and 0.6324 um2. The long-net routing case belongs to the block
+       and stands as ``mission:antenna_net`` in ``signoff/pending``.
      - ``tests/test_lef.py`` compares both figures with the gate and drain
        areas of the shapes the test draws
    * - 5

@@ -6,7 +6,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import RetargetError, layout, rules, row as row_module, settings as settings_module, source, tech as tech_module
+from . import RetargetError, layout, lef, rules, row as row_module, settings as settings_module, source, tech as tech_module, write
 from .compact import Context, compact
 from .solve import PositiveCycle
 
@@ -29,7 +29,7 @@ def run_cell(path, args, tech, row, rule_list, classes):
     gds = args.out / f"{name}.gds"
     abstract = args.lef / f"{name}.lef"
 
-    # remove stale views, so a failed run leaves none
+    # remove stale views, so a failed run leaves none behind
     gds.unlink(missing_ok=True)
     abstract.unlink(missing_ok=True)
     settings = settings_module.read(path, row)
@@ -38,8 +38,6 @@ def run_cell(path, args, tech, row, rule_list, classes):
     cell = layout.build(drawn, settings, row, classes)
     context = Context(rule_list, row, row.landing(tech))
     result = compact(cell, context, args.rounds)
-    from . import lef, write
-
     write.write(cell, result, tech, row, gds)
     directions = {pin.name: pin.direction for pin in settings.pins.values()}
     try:

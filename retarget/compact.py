@@ -45,13 +45,9 @@ def axis_edges(cell, axis):
 
 
 def build_graph(cell, axis, context):
+    """Every constraint of one axis, without the cell's size."""
     graph = Graph(axis, axis_edges(cell, axis))
-    saved = context.width
-    context.width = None
-    try:
-        constraints.generate(cell, graph, context, context.skip)
-    finally:
-        context.width = saved
+    constraints.generate(cell, graph, context, context.skip)
     return graph
 
 
@@ -71,8 +67,8 @@ def solve_axis(cell, axis, context):
         context.width = size
     else:
         size = context.row.height
-        if minimum > size:
-            raise RetargetError(f"{cell.name}: needs {minimum} nm of height, the row has {size} nm")
+
+    # fix the cell size (TECHMIG 2.6.2); a cell taller than the row closes a positive cycle here
     graph.equal(SOURCE, SINK, size, "user", "cell size")
     position = longest_path(graph)
     moved = 0

@@ -15,6 +15,8 @@ class Edge:
     poly: "Polygon" = None
     index: int = 0
     node: int = -1
+    fixed: tuple = None
+    band: bool = False
 
     def span(self):
         """Extent along the other axis, from the neighbouring edges."""
@@ -112,7 +114,7 @@ def from_points(points, layer, name=""):
         following = cleaned[(index + 1) % len(cleaned)]
         if point[0] != following[0] and point[1] != following[1]:
             raise RetargetError(f"{name or layer}: inclined edge from {point} to {following}")
-    # start with a vertical edge
+    # rotate to start on a vertical edge
     if cleaned[0][0] != cleaned[1][0]:
         cleaned = cleaned[1:] + cleaned[:1]
     signed = 0

@@ -49,7 +49,7 @@ def _merge(shapes):
     result = []
     for polygon in region.merged().each():
         if polygon.holes():
-            raise RetargetError(f"a merged polygon has a hole at {polygon.bbox()}; draw it as two shapes")
+            raise RetargetError(f"a merged polygon has a hole at {polygon.bbox()}; the compactor takes polygons without holes")
         result.append([(point.x, point.y) for point in polygon.each_point_hull()])
     return result
 
@@ -72,7 +72,7 @@ def _classify(cell, classes):
                 return True
         return False
 
-    # classes may name earlier classes, so resolve in file order
+    # resolve classes in file order, since one may name an earlier one
     for definition in classes.values():
         for polygon in cell.polygons:
             if polygon.layer != definition.layer:
@@ -88,7 +88,7 @@ def _classify(cell, classes):
             if member:
                 polygon.classes.add(definition.name)
 
-    # an Activ must lie wholly in or out of pSD and NWell
+    # reject an Activ partly in pSD or NWell
     for polygon in cell.polygons:
         if polygon.layer != "Activ":
             continue
@@ -126,7 +126,7 @@ def build(source, settings, row, classes):
             counter[layer] = counter.get(layer, 0) + 1
             cell.polygons.append(from_points(points, layer, f"{layer}{counter[layer]}"))
 
-    # nets from labels
+    # name nets from labels
     for label in source.labels:
         hits = [p for p in cell.polygons if p.layer == label.layer and p.contains(label.x, label.y)]
         if len(hits) != 1:
@@ -138,7 +138,7 @@ def build(source, settings, row, classes):
         if label.text in row.rails:
             hits[0].kind = "rail"
 
-    # source cell outline from the rails
+    # take the source outline from the rails
     rails = [p for p in cell.polygons if p.kind == "rail"]
     if {p.net for p in rails} != set(row.rails):
         raise RetargetError(f"{cell.name}: needs one labelled Metal1 rail each for {', '.join(row.rails)}")
@@ -165,7 +165,7 @@ def build(source, settings, row, classes):
         if polygon.kind != "band" and "band" in polygon.classes:
             raise RetargetError(f"{polygon.name}: a pSD in NWell must be the band and span the cell")
 
-    # contacts and vias record the axis their metal runs along
+    # record the axis each cut's metal runs along
     for cut in cell.polygons:
         if cut.layer not in ("Cont", "Via1"):
             continue

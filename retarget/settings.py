@@ -61,7 +61,7 @@ def read(path, row):
         raise RetargetError(f"{path}: 'source' must be a file name")
     settings = Settings(cell=cell, source=path.parent / source_name)
 
-    # transistor table
+    # read the transistor table
     table = data.get("transistor", [])
     if not isinstance(table, list) or not all(isinstance(entry, dict) for entry in table):
         raise RetargetError(f"{path}: write each transistor as a [[transistor]] table")
@@ -82,7 +82,7 @@ def read(path, row):
             Transistor(name, kind, (at[0] * row.lambda_nm, at[1] * row.lambda_nm), width, length)
         )
 
-    # pins on track crossings
+    # read the pins and their track crossings
     for name, entry in data.get("pins", {}).items():
         try:
             track, metal1_row, direction = entry["track"], entry["row"], entry["direction"]

@@ -10,7 +10,8 @@ from . import GRID_NM, RetargetError
 
 KIT_NAME = "ihp-sg13g2"
 DRC_JSON = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
-MAGIC_EXTRACT = "libs.tech/magic/ihp-sg13g2-extract.tech"
+PARASITICS = "libs.tech/parasitics/itf/sg13g2_typ.itf"
+SHEET_LAYERS = ("GatPoly", "Activ", "Metal1", "Metal2")
 
 # layers the compactor draws; names as in ihp-gdsfactory's layers.yaml
 LAYER_NAMES = (
@@ -53,11 +54,10 @@ def area_length_nm(area_um2, width_nm):
 class Tech:
     """Rule values by kit rule name, layer numbers and sheet resistances."""
 
-    def __init__(self, rules, layers, sheet_mohm, sheet_gaps=()):
+    def __init__(self, rules, layers, sheet_mohm):
         self._rules = rules
         self.layers = layers
         self.sheet_mohm = sheet_mohm
-        self.sheet_gaps = tuple(sheet_gaps)
 
     @staticmethod
     def key(name):
@@ -123,21 +123,16 @@ def read_layers(path):
 
 
 def read_sheet_resistance(path):
-    """Metal sheet resistances in mohm/sq from the first style of Magic's extract tech."""
-    sheet = {}
+    """Sheet resistances in mohm/sq from the RPSQ of each conductor in the kit's ITF file."""
     try:
-        lines = Path(path).read_text().splitlines()
+        text = Path(path).read_text()
     except OSError as error:
         raise RetargetError(f"cannot read {path}: {error}") from error
-    pattern = re.compile(r"^\s*resist\s+\(allm(\d)\)/metal\d\s+(\d+)")
-    for line in lines:
-        if sheet and line.strip().startswith("style"):
-            break
-        match = pattern.match(line)
-        if match:
-            sheet.setdefault(f"Metal{match.group(1)}", int(match.group(2)))
-    if "Metal1" not in sheet or "Metal2" not in sheet:
-        raise RetargetError(f"{path}: no Metal1 or Metal2 sheet resistance")
+    pattern = re.compile(r"^\s*CONDUCTOR\s+(\w+)\s*\{[^}]*\bRPSQ\s*=\s*([0-9.]+)", re.M)
+    sheet = {name: round(float(value) * 1000) for name, value in pattern.findall(text)}
+    missing = [name for name in SHEET_LAYERS if name not in sheet]
+    if missing:
+        raise RetargetError(f"{path}: no sheet resistance for {', '.join(missing)}")
     return sheet
 
 
@@ -159,7 +154,5 @@ def load(kit=KIT_NAME, pdk_root=None, layers_path=None):
     root = kit_root(kit, pdk_root)
     rules = read_rules(root / DRC_JSON)
     layers = read_layers(layers_path or layer_table_path())
-    sheet = read_sheet_resistance(root / MAGIC_EXTRACT)
-    # poly and Activ have no sheet value in Magic's tech file
-    gaps = ("GatPoly", "Activ")
-    return Tech(rules, layers, sheet, gaps)
+    sheet = read_sheet_resistance(root / PARASITICS)
+    return Tech(rules, layers, sheet)

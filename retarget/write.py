@@ -49,7 +49,7 @@ def component(cell, result, tech, row):
     for polygon in cell.polygons:
         part.add_polygon(_um(polygon.points()), layer=tech.layer(DRAWN[polygon.layer]))
 
-    # pins: the whole labelled shape, with its text at the landing box
+    # add pins as the whole labelled shape, with text at the landing box
     texts = {landing.pin: (landing.x, landing.y) for landing in cell.landings}
     for polygon in cell.polygons:
         if not polygon.net:

@@ -33,7 +33,7 @@ def test_positive_cycle_exit(tmp_path):
     done = run(CASES / "positive_cycle.toml", tmp_path)
     assert done.returncode == 2, done.stderr
     assert "positive cycle in the y graph" in done.stderr
-    for arc in ("transistor MN0 W", "enclose Gat.c", "margin GatPoly", "T -> S  -3360 nm  user cell height"):
+    for arc in ("transistor MN0 W", "enclose Gat.c", "margin GatPoly", "T -> S  -3360 nm  user cell size"):
         assert arc in done.stderr
     assert "Traceback" not in done.stderr
     assert not gds.exists()

@@ -1,5 +1,7 @@
 """Kit data tests."""
 
+import re
+
 import pytest
 
 from retarget import RetargetError, tech as tech_module
@@ -36,9 +38,24 @@ def test_kit_layer_numbers(tech):
         tech.layer("Metal9drawing")
 
 
+# compare the ITF values with two other kit files
 def test_kit_sheet_resistance(tech):
-    assert tech.sheet_mohm["Metal1"] > 0
-    assert tech.sheet_mohm["Metal2"] > 0
+    kit = tech_module.kit_root()
+    magic = (kit / "libs.tech/magic/ihp-sg13g2-extract.tech").read_text()
+    metal1 = re.search(r"resist \(allm1\)/metal1\s+(\d+)", magic)
+    metal2 = re.search(r"resist \(allm2\)/metal2\s+(\d+)", magic)
+    assert tech.sheet_mohm["Metal1"] == int(metal1.group(1)) == 110
+    assert tech.sheet_mohm["Metal2"] == int(metal2.group(1)) == 88
+    resistors = (kit / "libs.tech/ngspice/models/cornerRES.lib").read_text()
+    poly = re.search(r"\.LIB res_typ\n(?:.*\n)*?\s*\.param rsh_rsil\s*=\s*([0-9.]+)", resistors)
+    assert tech.sheet_mohm["GatPoly"] == round(float(poly.group(1)) * 1000) == 7000
+    assert tech.sheet_mohm["Activ"] > 0
+
+
+# fail on a conductor the ITF file lacks
+def test_sheet_resistance_missing_layer(cases):
+    with pytest.raises(RetargetError, match="GatPoly"):
+        tech_module.read_sheet_resistance(cases / "itf_no_poly.itf")
 
 
 # avoid float error at 0.07
@@ -121,6 +138,6 @@ def test_short_layer_table_fails(cases):
         tech_module.read_layers(cases / "layers_short.yaml")
 
 
-def test_sheet_resistance_without_metals_fails(cases):
-    with pytest.raises(RetargetError, match="no Metal1 or Metal2 sheet resistance"):
+def test_sheet_resistance_garbled_file_fails(cases):
+    with pytest.raises(RetargetError, match="no sheet resistance for GatPoly, Activ, Metal1, Metal2"):
         tech_module.read_sheet_resistance(cases / "layers_short.yaml")

@@ -2,6 +2,7 @@
 
 import pytest
 
+from retarget.compact import solve_axis
 from retarget.constraints import user
 from retarget.geometry import box
 from retarget.graph import SINK, SOURCE, Graph
@@ -44,15 +45,25 @@ def test_tie_psd_below_band(make_cell, make_context, row):
     assert graph.arcs[(top.node, SOURCE)].weight == -row.tap["tie_psd_top_max_nm"]
 
 
-def test_row_height_and_width(make_cell, make_context, row):
+# keep the size above zero until the pass fixes it
+def test_cell_size_floor(make_cell, make_context):
+    cell = make_cell(("Metal1", (200, 200, 600, 900)))
+    for axis in ("x", "y"):
+        graph = user_graph(cell, axis, make_context([]))
+        assert graph.arcs[(SOURCE, SINK)].weight == 0
+        assert (SINK, SOURCE) not in graph.arcs
+
+
+# fix the row height, and the width at whole sites
+def test_pass_fixes_row_size(make_cell, make_context, row):
     cell = make_cell(("Metal1", (200, 200, 600, 900)))
     context = make_context([])
-    graph = user_graph(cell, "y", context)
+    graph, record, size = solve_axis(cell, "y", context)
+    assert size == row.height
     assert (graph.arcs[(SOURCE, SINK)].weight, graph.arcs[(SINK, SOURCE)].weight) == (row.height, -row.height)
-    assert (SOURCE, SINK) not in user_graph(cell, "x", context).arcs
-    context.width = 1440
-    graph = user_graph(cell, "x", context)
-    assert (graph.arcs[(SOURCE, SINK)].weight, graph.arcs[(SINK, SOURCE)].weight) == (1440, -1440)
+    graph, record, size = solve_axis(cell, "x", context)
+    assert record.minimum == 90 + 90
+    assert size == context.width == row.site_width
 
 
 # centre the landing on its crossing

@@ -85,7 +85,7 @@ def generate(cell, graph, context, skip=()):
                 for tail, head in remembered(cell, outer, inner, axis, rule.value):
                     graph.add(tail, head, rule.value, "enclose", rule.name)
 
-    # the pin's metal covers its Via1 landing box
+    # cover each Via1 landing box with its pin's metal
     for landing in cell.landings:
         for tail, head in remembered(cell, landing.polygon, landing.box, axis, 0):
             graph.add(tail, head, 0, "enclose", "landing")

@@ -56,7 +56,7 @@ def candidates(cell, axis):
 
 def edge_classes(edge):
     classes = set(edge.poly.classes)
-    if edge.poly.kind == "rail" and not getattr(edge, "band", False):
+    if edge.poly.kind == "rail" and not edge.band:
         classes.discard("rail")
     return classes
 

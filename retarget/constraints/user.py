@@ -2,31 +2,33 @@
 
 from ..graph import SINK, SOURCE
 
+
 def generate(cell, graph, context, skip=()):
     axis = graph.axis
     row = context.row
 
-    # fixed edges of rails, NWell and the pSD band
+    # fix rail, NWell and band edges
     for polygon in cell.polygons:
         for edge in polygon.axis_edges(axis):
-            anchor = getattr(edge, "fixed", None)
+            anchor = edge.fixed
             if anchor is None:
                 continue
             base, offset = anchor
             graph.equal(SOURCE if base == "S" else SINK, edge, offset, "user", f"{polygon.kind} edge")
 
-    # side margins so that any two cells abut; shared shapes keep them on their free edges
+    # keep side margins so that any two cells abut
+    # Shared shapes keep them on their free edges, such as a rail's straps.
     for polygon in cell.polygons:
         margin = max((row.margins.get(name, 0) for name in polygon.classes), default=0)
         for edge in polygon.axis_edges(axis):
-            if getattr(edge, "fixed", None) is not None:
+            if edge.fixed is not None:
                 continue
             if edge.inside == 1:
                 graph.add(SOURCE, edge, margin, "margin", polygon.layer)
             else:
                 graph.add(edge, SINK, margin, "margin", polygon.layer)
 
-    # a substrate tie's pSD stays pSD.b below a neighbour's band
+    # keep a tie pSD pSD.b below a neighbour's band
     if axis == "y":
         limit = row.tap["tie_psd_top_max_nm"]
         for polygon in cell.polygons:
@@ -35,7 +37,7 @@ def generate(cell, graph, context, skip=()):
                     if edge.inside == -1:
                         graph.add(edge, SOURCE, -limit, "user", "tie pSD below band")
 
-    # Via1 landing box on its track crossing
+    # place each Via1 landing box on its track crossing
     width, height = context.landing
     for landing in cell.landings:
         centre, size = (landing.x, width) if axis == "x" else (landing.y, height)
@@ -43,8 +45,5 @@ def generate(cell, graph, context, skip=()):
             offset = centre - size // 2 if edge.inside == 1 else centre + size // 2
             graph.equal(SOURCE, edge, offset, "user", f"landing {landing.pin}")
 
-    # cell height, and width once it is rounded to sites
-    if axis == "y":
-        graph.equal(SOURCE, SINK, row.height, "user", "cell height")
-    elif context.width is not None:
-        graph.equal(SOURCE, SINK, context.width, "user", "cell width")
+    # keep the cell's size from going negative; the row fixes it later
+    graph.add(SOURCE, SINK, 0, "user", "cell size")

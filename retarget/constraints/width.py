@@ -50,7 +50,7 @@ def generate(cell, graph, context, skip=()):
         for first, second in source_order(polygon, axis):
             graph.add(first, second, 0, "order")
 
-        # area rule as a length, given the other axis as it now stands
+        # turn the area rule into a length, given the other axis as it now stands
         area = None
         for candidate in context.rules:
             if candidate.kind == "area" and candidate.first in classes:

@@ -174,3 +174,17 @@ The table covers the kit's front-end rules and the Metal1, Via1 and Metal2 rules
 | Layers the library does not draw (nBuLay, PWell:block, nSD:block, SalBlock, EXTBlock, ContBar, fillers, poly resistors) | kit's DRC |
 | 45-degree rules (Gat.g, M1.g, M1.i, M2.g, M2.i) | The compactor rejects inclined edges in the source. |
 | Off-grid rules (OffGrid.*) | held. Every position is a whole number of 5 nm steps, because the source is on the lambda grid and every rule and template length is on the 5 nm grid. |
+
+## Sheet resistances
+
+The kit data also gives the sheet resistance of each wiring layer, for the wire-length stage of the thesis (section 3.3), which is not built yet. The reader (`retarget/tech.py`) takes the RPSQ of each conductor in the kit's ITF file, `libs.tech/parasitics/itf/sg13g2_typ.itf`, and stops when one of GatPoly, Activ, Metal1 or Metal2 is missing.
+
+| Layer | Sheet resistance (mohm/sq) | Agrees with |
+|---|---|---|
+| GatPoly | 7000 | `rsh_rsil` of the typical corner in the kit's resistor models |
+| Activ | 1000 | no second kit file |
+| Metal1 | 110 | Magic's extraction tech |
+| Metal2 | 88 | Magic's extraction tech |
+
+`tests/test_tech.py` compares these values with the other kit files.
+
