@@ -75,9 +75,10 @@ Findings of the design review
      - The build writes only under ``build/``. ``[[rebuilt]]`` compares
        ``lef/`` with ``build/lef/``, and ``make views`` copies a fresh build
        over ``lef/`` on purpose. Liberty and Verilog pairs are not listed yet.
-     - sign-off's ``rebuilt`` check. The fault that edits one value of a
-       committed LEF is not built yet.
-     - done. The fault is later work.
+     - sign-off's ``rebuilt`` check, and the ``[[fault]]`` entry
+       ``committed_lef``, whose patch widens the committed inv_1 LEF by one
+       site and must fail ``rebuilt``
+     - done
    * - DR-6
      - CP-SAT's parallel search and wall-clock limits give different
        equal-cost layouts on 2 and 8 cores, and a 5 nm move fails

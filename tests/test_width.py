@@ -124,3 +124,15 @@ def test_box_points():
     polygon = box("Metal1", 0, 0, 300, 100)
     assert sorted(polygon.points()) == [(0, 0), (0, 100), (300, 0), (300, 100)]
     assert polygon.bbox() == (0, 0, 300, 100)
+
+
+# take the thickest slab, whichever side it lies on
+@pytest.mark.parametrize("points, thickness", [
+    ([(0, 0), (300, 0), (300, 160), (160, 160), (160, 300), (0, 300)], 160),
+    ([(0, 0), (160, 0), (160, 140), (300, 140), (300, 300), (0, 300)], 160),
+])
+def test_widest_slab_either_side(make_cell, points, thickness):
+    polygon = make_cell(("Metal1", points)).polygons[0]
+    low, high, found = width.widest_slab(polygon, "x")
+    assert found == thickness
+    assert (low.pos, high.pos) == (0, 300)
