@@ -1,0 +1,58 @@
+# Compactor
+
+`retarget` turns a loose lambda-grid source into an SG13G2 cell by one-dimensional compaction in alternating x and y passes, after chapters 2 and 3 of "TECHMIG: A Layout Tool for Technology Migration". You run it on one or more cell settings files:
+
+```
+.venv/bin/python -m retarget.cli source/inv_1.toml source/tap.toml
+```
+
+Each cell gives `build/gds/sable8t_CELL.gds`, `build/lef/sable8t_CELL.lef` and a report `build/report/sable8t_CELL.json`.
+
+## Source and settings
+
+The source is one CIF symbol. Its `DS` scale converts coordinates to nanometres, and every coordinate must then lie on the lambda grid of the row template (0.1 um). Layers carry the MOSIS SCMOS names of the architecture's table. Port labels are `94` records inside their Metal1 shape. Labels VSS and VDD mark the rails, and the rails set the source cell's left and right sides. A text size that KLayout writes after the position is ignored.
+
+The settings file names the cell, lists each transistor by a point inside its gate with its type, W and L, and places each pin on a Metal2 track and a Metal1 row with its LEF direction.
+
+| Key | Example | Meaning |
+|---|---|---|
+| `cell` | `"sable8t_inv_1"` | cell name, with the row's prefix |
+| `source` | `"inv_1.cif"` | source file, by default the settings file's name with `.cif` |
+| `[[transistor]]` `name`, `type`, `at`, `w_um`, `l_um` | `"MN0"`, `"nmos"`, `[16, 14]`, `0.74`, `0.13` | gate point in lambda and the target size, equal to the schematic |
+| `[pins.NAME]` `track`, `row`, `direction` | `0`, `3`, `"INPUT"` | Metal2 track k at x = 0.24 + 0.48 k um, Metal1 row k at y = 0.42 k um (k = 2 to 6) |
+
+## Passes
+
+Each layer is merged into maximal polygons, and every polygon edge becomes a node of the horizontal or the vertical constraint graph. A pass builds the graph of its axis from the rule table and the row template, removes implied arcs, and places every edge at its least position by longest path from the left or bottom side. The x pass then rounds the width up to whole sites and fixes it, and the y pass fixes the row height. A round is an x pass and a y pass. The compactor runs three rounds and stops early when a round moves no edge.
+
+| Arc kind | Source of the arc | Thesis section |
+|---|---|---|
+| `width` | scanline through each polygon, exact for contacts and vias | 2.2.1 |
+| `space`, `diag` | facing outside edges, straight or inside the 45-degree shadow | 2.3 |
+| `enclose` | overlaps, end caps and the blow-out window around each cut | 2.4 |
+| `transistor` | W and L equalities from the settings | 2.5 |
+| `user`, `margin` | rails, NWell and band edges, side margins, pin landings, cell size | 2.6 |
+| `order`, `area` | edge order within a polygon, area rules as lengths | |
+
+A diagonal pair gets an arc only when the two edges lie closer across the pass's axis than the rule, because that axis does not move during the pass. Implied arcs are removed twice. The front relation of section 2.3 drops a spacing arc that a path through a neighbouring polygon already implies, and the triangle test of section 3.2.1 drops an arc that a pair of arcs implies. Enclosures are found the first time their axis is compacted, while that axis still has the source's loose spacing and every overlap is strict, and they are kept through the later passes.
+
+After the last pass, both graphs are built again on the final layout and every arc and every area rule is checked before the GDS is written. The output is written under a temporary name and renamed into place, and a run that stops removes the cell's old GDS and LEF first.
+
+## Errors
+
+| Exit status | Meaning |
+|---|---|
+| 0 | every cell was written |
+| 1 | an input is missing or garbled, such as an unknown CIF layer, an off-grid coordinate, a pin on row 1 or 7, or a rule missing from the kit's data |
+| 2 | the constraints of a cell cannot all hold. The message lists the arcs of one positive cycle, for example a transistor too wide for the row |
+
+## Report
+
+The report holds the cell size and one record per pass: the arcs before and after removal, how many each removal step took, the least size of the axis before the row fixes it, the number of diagonal arcs and the number of edges moved. For inv_1, built by `make cells` on the landing that added this page, the first round reads as follows.
+
+| Pass | Arcs before | Front | Triangle | Arcs after | Least size (nm) | Diagonal | Edges moved |
+|---|---|---|---|---|---|---|---|
+| x | 159 | 3 | 29 | 127 | 1020 | 0 | 41 |
+| y | 191 | 9 | 51 | 131 | 3170 | 6 | 44 |
+
+The second round moves no edge. The least width of 1.02 um rounds up to three sites, so inv_1 is 1.44 um wide.
