@@ -10,28 +10,28 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
 
-# keep kit data for the whole run: package scope on the top test folder
-@pytest.fixture(scope="package")
+# keep kit data for the whole run
+@pytest.fixture(scope="session")
 def root():
     return ROOT
 
 
-@pytest.fixture(scope="package")
+@pytest.fixture(scope="session")
 def cases():
     return CASES
 
 
-@pytest.fixture(scope="package")
+@pytest.fixture(scope="session")
 def tech():
     return tech_module.load()
 
 
-@pytest.fixture(scope="package")
+@pytest.fixture(scope="session")
 def row():
     return row_module.read(ROOT / "rows" / "sable8t.toml")
 
 
-@pytest.fixture(scope="package")
+@pytest.fixture(scope="session")
 def rule_table(tech):
     """The project's rules and classes."""
     return rules_module.read(ROOT / "rules" / "sg13g2.rules", tech)
