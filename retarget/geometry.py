@@ -78,21 +78,31 @@ class Polygon:
         return abs(total) // 2
 
     def contains(self, x, y):
-        """Even-odd test; points on the boundary count as outside."""
+        """Even-odd test; a point on a left or bottom edge counts as inside."""
+        return self.contains2(2 * x, 2 * y)
+
+    def contains2(self, x2, y2):
+        """Even-odd test at a point given in doubled coordinates, so half-grid probes stay integers."""
         inside = False
         for edge in self.axis_edges("x"):
             low, high = edge.span()
-            if edge.pos > x and low <= y < high:
+            if 2 * edge.pos > x2 and 2 * low <= y2 < 2 * high:
                 inside = not inside
         return inside
 
+    def crossings2(self, axis, across2):
+        """Edges on axis that cross the line at the doubled coordinate across2, in order."""
+        found = [edge for edge in self.axis_edges(axis) if 2 * edge.span()[0] < across2 < 2 * edge.span()[1]]
+        return sorted(found, key=lambda edge: edge.pos)
+
+    def extent2(self, axis, across2):
+        """Intervals of material along axis on the line at the doubled coordinate across2."""
+        crossing = [edge.pos for edge in self.crossings2(axis, across2)]
+        return list(zip(crossing[0::2], crossing[1::2]))
+
     def extent_at(self, axis, across):
-        """Intervals of material along axis at the given coordinate of the other axis."""
-        crossings = sorted(
-            edge.pos for edge in self.axis_edges(axis)
-            if edge.span()[0] <= across < edge.span()[1]
-        )
-        return list(zip(crossings[0::2], crossings[1::2]))
+        """Intervals of material along axis just past the given coordinate of the other axis."""
+        return self.extent2(axis, 2 * across + 1)
 
 
 def from_points(points, layer, name=""):

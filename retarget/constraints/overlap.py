@@ -14,20 +14,11 @@ def _covered(outer, edge):
     probe2 = 2 * edge.pos + outward  # half a nm outside, in doubled units
     low, high = edge.span()
     pieces = []
-    for start, end in _extent2(outer, other, probe2):
+    for start, end in outer.extent2(other, probe2):
         start, end = max(start, low), min(end, high)
         if start < end:
             pieces.append((start, end))
     return pieces
-
-
-def _extent2(polygon, axis, across2):
-    """Like Polygon.extent_at, with the crossing coordinate given doubled."""
-    crossings = sorted(
-        edge.pos for edge in polygon.axis_edges(axis)
-        if 2 * edge.span()[0] < across2 < 2 * edge.span()[1]
-    )
-    return list(zip(crossings[0::2], crossings[1::2]))
 
 
 def enclosure_arcs(outer, inner, axis, value):

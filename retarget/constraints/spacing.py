@@ -36,17 +36,6 @@ def _probe(near, far):
     return (along2, across2) if near.axis == "x" else (across2, along2)
 
 
-def _outside(polygon, probe):
-    x2, y2 = probe
-    # the probe lies on a half grid; test with doubled coordinates
-    inside = False
-    for edge in polygon.axis_edges("x"):
-        low, high = edge.span()
-        if 2 * edge.pos > x2 and 2 * low <= y2 < 2 * high:
-            inside = not inside
-    return not inside
-
-
 def candidates(cell, axis):
     """Far-side and near-side edges: near faces up the axis (inside -1), far faces down (inside +1)."""
     near = [e for p in cell.polygons for e in p.edges if e.axis == axis and e.inside == -1]
@@ -79,6 +68,6 @@ def generate(cell, graph, context, skip=()):
             # the other axis is frozen in this pass, so a pair already that far apart across it is safe
             if kind == "diag" and apart >= rule.value:
                 continue
-            if near.poly is far.poly and not _outside(near.poly, _probe(near, far)):
+            if near.poly is far.poly and near.poly.contains2(*_probe(near, far)):
                 continue
             graph.add(near, far, rule.value, kind, rule.name)

@@ -4,20 +4,20 @@ from ..tech import area_length_nm
 from .common import rules_for
 
 
-def slab_pairs(polygon, axis):
-    """Pairs (low, high) of edges on axis that enclose material in some slab."""
+def slabs(polygon, axis):
+    """Slabs across axis between the polygon's vertex coordinates, with the edge pairs that hold material."""
     other = "y" if axis == "x" else "x"
     cuts = sorted({edge.pos for edge in polygon.axis_edges(other)})
+    for start, end in zip(cuts, cuts[1:]):
+        crossing = polygon.crossings2(axis, start + end)
+        yield start, end, list(zip(crossing[0::2], crossing[1::2]))
+
+
+def slab_pairs(polygon, axis):
+    """Pairs (low, high) of edges on axis that enclose material in some slab."""
     pairs = []
-    for low, high in zip(cuts, cuts[1:]):
-        middle2 = low + high  # twice the slab's middle, to stay in integers
-        crossing = sorted(
-            (edge for edge in polygon.axis_edges(axis) if 2 * edge.span()[0] < middle2 < 2 * edge.span()[1]),
-            key=lambda edge: edge.pos,
-        )
-        for first, second in zip(crossing[0::2], crossing[1::2]):
-            if (first, second) not in pairs:
-                pairs.append((first, second))
+    for _, _, found in slabs(polygon, axis):
+        pairs.extend(pair for pair in found if pair not in pairs)
     return pairs
 
 
@@ -70,16 +70,9 @@ def widest_slab(polygon, axis):
 
     Holding that one run to area / thickness is enough for the whole polygon's area.
     """
-    other = "y" if axis == "x" else "x"
-    cuts = sorted({edge.pos for edge in polygon.axis_edges(other)})
     best = None
-    for start, end in zip(cuts, cuts[1:]):
-        middle2 = start + end
-        crossing = sorted(
-            (edge for edge in polygon.axis_edges(axis) if 2 * edge.span()[0] < middle2 < 2 * edge.span()[1]),
-            key=lambda edge: edge.pos,
-        )
-        for low, high in zip(crossing[0::2], crossing[1::2]):
+    for start, end, found in slabs(polygon, axis):
+        for low, high in found:
             key = (end - start, high.pos - low.pos)
             if best is None or key > best[0]:
                 best = (key, low, high)
