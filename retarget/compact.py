@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, field
 
-from . import RetargetError, constraints
+from . import RetargetError, constraints, wide
 from .graph import SINK, SOURCE, Graph
 from .solve import check, longest_path
 
@@ -13,7 +13,6 @@ class Context:
     row: object
     landing: tuple
     width: int = None
-    skip: tuple = ()
 
 
 @dataclass
@@ -47,7 +46,7 @@ def axis_edges(cell, axis):
 def build_graph(cell, axis, context):
     """Every constraint of one axis, without the cell's size."""
     graph = Graph(axis, axis_edges(cell, axis))
-    constraints.generate(cell, graph, context, context.skip)
+    constraints.generate(cell, graph, context)
     return graph
 
 
@@ -100,7 +99,7 @@ def compact(cell, context, rounds=3):
 
 
 def verify(cell, context):
-    """Generate both graphs again on the final layout, check every arc and every area rule."""
+    """Generate both graphs again on the final layout, check every arc, area rule and wide-metal rule."""
     for polygon in cell.polygons:
         for rule in context.rules:
             if rule.kind == "area" and rule.first in polygon.classes and polygon.area() < round(rule.area_um2 * 1e6):
@@ -114,3 +113,8 @@ def verify(cell, context):
         if broken:
             lines = [f"{graph.names[a.tail]} -> {graph.names[a.head]} {a.weight} {a.kind} {a.note}" for a in broken[:10]]
             raise RetargetError(f"{cell.name}: {len(broken)} {axis} arcs fail on the final layout:\n  " + "\n  ".join(lines))
+
+    # check wide-metal spacing as the kit's deck measures it
+    errors = wide.check(cell, context.rules, context.width)
+    if errors:
+        raise RetargetError(f"{cell.name}: {len(errors)} wide-metal errors on the final layout:\n  " + "\n  ".join(errors[:10]))

@@ -16,7 +16,7 @@ class Edge:
     index: int = 0
     node: int = -1
     fixed: tuple = None
-    band: bool = False
+    wide: bool = False
 
     def span(self):
         """Extent along the other axis, from the neighbouring edges."""
@@ -44,6 +44,8 @@ class Polygon:
     classes: set = field(default_factory=set)
     run: dict = field(default_factory=dict)
     order: dict = field(default_factory=dict)
+    rectangles: list = None
+    wide: bool = False
     label_at: tuple = ()
 
     def points(self):

@@ -79,9 +79,7 @@ def _classify(cell, classes):
                 continue
             member = True
             for word, other in definition.terms:
-                if word == "rail":
-                    member = member and polygon.kind == "rail"
-                elif word == "and":
+                if word == "and":
                     member = member and overlaps(polygon, other)
                 else:
                     member = member and not overlaps(polygon, other)
@@ -175,6 +173,7 @@ def build(source, settings, row, classes):
                 cut.run[metal.layer] = _run_axis(cut, metal)
 
     _anchor(cell, row)
+    _wide(cell, settings)
     _pins(cell, settings, row)
     _transistors(cell, settings)
     return cell
@@ -202,7 +201,7 @@ def _anchor(cell, row):
             for edge in inner:
                 if edge.pos * outward == level:
                     edge.fixed = ("S", centre + outward * half)
-                    edge.band = True
+                    edge.wide = True
         elif polygon.kind in ("nwell", "band"):
             table = row.nwell if polygon.kind == "nwell" else row.band
             side = table["side_overhang_nm"]
@@ -210,6 +209,17 @@ def _anchor(cell, row):
                 edge.fixed = ("S", -side) if edge.inside == 1 else ("T", side)
             for edge in y_edges:
                 edge.fixed = ("S", table["bottom_nm"]) if edge.inside == 1 else ("S", table["top_nm"])
+
+
+def _wide(cell, settings):
+    """Mark the shapes that the settings draw wide on purpose."""
+    for layer, (x, y) in settings.wide:
+        hits = [p for p in cell.polygons if p.layer == layer and p.contains(x, y)]
+        if len(hits) != 1:
+            raise RetargetError(f"{cell.name}: wide shape at ({x / 1000}, {y / 1000}) um is not inside one {layer} shape")
+        if hits[0].kind == "rail":
+            raise RetargetError(f"{cell.name}: {hits[0].name} is a rail, which the row template makes wide already")
+        hits[0].wide = True
 
 
 def _pins(cell, settings, row):

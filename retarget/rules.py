@@ -6,7 +6,7 @@ from pathlib import Path
 from . import RetargetError
 
 BASE_LAYERS = ("NWell", "Activ", "pSD", "GatPoly", "Cont", "Metal1", "Via1", "Metal2")
-QUALIFIERS = ("=", "area", "ends")
+QUALIFIERS = ("=", "area", "ends", "wide")
 
 
 @dataclass(frozen=True)
@@ -18,6 +18,9 @@ class Rule:
     value: int
     area_um2: float = 0.0
     qualifier: str = ""
+    # width and parallel run past which a wide-metal rule applies, in nm
+    limit: int = 0
+    run: int = 0
 
 
 @dataclass(frozen=True)
@@ -28,7 +31,7 @@ class ClassDef:
 
 
 def parse_class(words, line_number, path):
-    """'class NAME LAYER [and|not OTHER, ...]' or 'class rail Metal1 rail'."""
+    """'class NAME LAYER [and|not OTHER, ...]'."""
     if len(words) < 3:
         raise RetargetError(f"{path}:{line_number}: garbled class line")
     name, layer = words[1], words[2]
@@ -38,9 +41,6 @@ def parse_class(words, line_number, path):
     terms = []
     for part in filter(None, (piece.strip() for piece in text.split(","))):
         pieces = part.split()
-        if pieces == ["rail"]:
-            terms.append(("rail", ""))
-            continue
         if len(pieces) != 2 or pieces[0] not in ("and", "not"):
             raise RetargetError(f"{path}:{line_number}: garbled class term '{part}'")
         terms.append((pieces[0], pieces[1]))
@@ -64,7 +64,7 @@ def read(path, tech):
         if words[0] == "class":
             definition = parse_class(words, number, path)
             for word, other in definition.terms:
-                if word != "rail" and other not in BASE_LAYERS and other not in classes:
+                if other not in BASE_LAYERS and other not in classes:
                     raise RetargetError(f"{path}:{number}: class {definition.name} names unknown layer or class '{other}'")
             classes[definition.name] = definition
             continue
@@ -87,7 +87,12 @@ def read(path, tech):
             kind = "enclose"
         else:
             raise RetargetError(f"{path}:{number}: mixed inside and outside edges are not supported")
-        if kind == "area":
+        if qualifier == "wide":
+            if kind != "space" or first != second or first.lstrip("-") not in BASE_LAYERS:
+                raise RetargetError(f"{path}:{number}: a wide rule pairs the outside edges of one drawn layer")
+            limit, run = tech.length(name + "_w"), tech.length(name + "_cr")
+            rules.append(Rule("wide", first.lstrip("-"), second.lstrip("-"), name, tech.length(name), 0.0, qualifier, limit, run))
+        elif kind == "area":
             rules.append(Rule(kind, first, second, name, 0, tech.area(name), qualifier))
         else:
             rules.append(Rule(kind, first.lstrip("-"), second.lstrip("-"), name, tech.length(name), 0.0, qualifier))

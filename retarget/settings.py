@@ -9,6 +9,7 @@ from .tech import to_nm
 
 
 DIRECTIONS = ("INPUT", "OUTPUT", "OUTPUT TRISTATE", "INOUT")
+WIDE_LAYERS = ("Metal1", "Metal2")
 
 
 @dataclass
@@ -36,6 +37,8 @@ class Settings:
     source: Path
     transistors: list = field(default_factory=list)
     pins: dict = field(default_factory=dict)
+    # (layer, point in nm) of each shape drawn wide on purpose
+    wide: list = field(default_factory=list)
 
 
 def cell_name(path, row):
@@ -81,6 +84,18 @@ def read(path, row):
         settings.transistors.append(
             Transistor(name, kind, (at[0] * row.lambda_nm, at[1] * row.lambda_nm), width, length)
         )
+
+    # read the shapes meant to be wide
+    table = data.get("wide", [])
+    if not isinstance(table, list) or not all(isinstance(entry, dict) for entry in table):
+        raise RetargetError(f"{path}: write each wide shape as a [[wide]] table")
+    for entry in table:
+        at, layer = entry.get("at"), entry.get("layer", "Metal1")
+        if not isinstance(at, list) or len(at) != 2 or not all(type(value) is int for value in at):
+            raise RetargetError(f"{path}: a wide shape's 'at' must be two whole lambda values")
+        if layer not in WIDE_LAYERS:
+            raise RetargetError(f"{path}: a wide shape must be on {' or '.join(WIDE_LAYERS)}, not {layer!r}")
+        settings.wide.append((layer, (at[0] * row.lambda_nm, at[1] * row.lambda_nm)))
 
     # read the pins and their track crossings
     for name, entry in data.get("pins", {}).items():

@@ -109,5 +109,5 @@ def test_rails_and_wells_fixed(built, row):
             centre, half = row.rails[polygon.net], row.rail_width // 2
             outer, expected = (y0, centre - half) if centre == 0 else (y1, centre + half)
             assert (x0, x1, outer) == (0, width, expected), polygon.name
-            inner_edges = [edge.pos for edge in polygon.axis_edges("y") if getattr(edge, "band", False)]
+            inner_edges = [edge.pos for edge in polygon.axis_edges("y") if edge.wide]
             assert inner_edges and set(inner_edges) == {centre + half if centre == 0 else centre - half}, polygon.name

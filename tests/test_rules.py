@@ -14,20 +14,22 @@ def test_small_table(cases, tech):
     assert found[("width", "Cont", "Cont", "Cnt.a", "=")].value == 160
     assert found[("area", "Activ", "Activ", "Act.d", "area")].area_um2 == pytest.approx(0.122)
     assert found[("space", "Activ", "Activ", "Act.b", "")].value == 210
-    assert found[("space", "rail", "Metal1", "M1.e", "")].value == 220
+    wide = found[("wide", "Metal1", "Metal1", "M1.e", "wide")]
+    assert (wide.value, wide.limit, wide.run) == (220, 300, 1000)
     assert found[("enclose", "Activ", "Cont", "Cnt.c", "")].value == 70
     assert found[("enclose", "Metal1", "Cont", "M1.c1", "ends")].value == 50
     assert len(rules) == 7
     assert classes["nactiv"].layer == "Activ"
     assert classes["nactiv"].terms == (("not", "pSD"), ("not", "NWell"))
-    assert classes["rail"].terms == (("rail", ""),)
 
 
 def test_project_table_reads(rule_table):
     rules, classes = rule_table
     names = {rule.name for rule in rules}
     assert {"Act.b", "Cnt.c", "M1.e", "pSD.j", "NW.c", "Gat.c"} <= names
-    assert {"nactiv", "pactiv", "ntie", "ptie", "tiepsd", "band", "rail"} <= set(classes)
+    assert {"nactiv", "pactiv", "ntie", "ptie", "tiepsd", "band"} <= set(classes)
+    wide = {rule.name: (rule.first, rule.value, rule.limit, rule.run) for rule in rules if rule.kind == "wide"}
+    assert wide == {"M1.e": ("Metal1", 220, 300, 1000), "Mn.e": ("Metal2", 240, 390, 1000)}
 
 
 def test_missing_rule_key_fails(cases, tech):
@@ -76,12 +78,12 @@ def test_garbled_table_fails(cases, tech, name):
 @pytest.mark.parametrize("order", [1, -1])
 def test_rules_for_takes_larger(make_context, order):
     small = Rule("space", "Metal1", "Metal1", "M1.b", 180)
-    large = Rule("space", "rail", "Metal1", "M1.e", 220)
+    large = Rule("space", "pactiv", "Metal1", "M1.x", 220)
     other = Rule("width", "Metal1", "Metal1", "M1.a", 500)
     context = make_context([small, other, large][::order])
-    assert rules_for(context, "space", {"Metal1", "rail"}, {"Metal1"}) is large
+    assert rules_for(context, "space", {"Metal1", "pactiv"}, {"Metal1"}) is large
     assert rules_for(context, "space", {"Metal1"}, {"Metal1"}) is small
-    assert rules_for(context, "space", {"Metal1"}, {"rail", "Metal1"}) is small
+    assert rules_for(context, "space", {"Metal1"}, {"pactiv", "Metal1"}) is small
     assert rules_for(context, "space", {"Activ"}, {"Metal1"}) is None
 
 

@@ -122,16 +122,3 @@ def test_no_arc_across_material(make_cell, make_context):
     assert spacing.shadow(edges[(100, -1)], edges[(300, 1)])[0] == "diag"
     graph = spacing_graph(cell, "x", make_context([METAL_SPACE]))
     assert graph.count() == 0
-
-
-# space wide metal from rails
-def test_rail_inner_edge_takes_wide_space(make_cell, make_context):
-    rules = [METAL_SPACE, Rule("space", "rail", "Metal1", "M1.e", 220)]
-    cell = make_cell(("Metal1", (0, -220, 1000, 220)), ("Metal1", (300, 500, 500, 800)))
-    rail, wire = cell.polygons
-    rail.classes.add("rail")
-    rail.kind = "rail"
-    for edge in rail.axis_edges("y"):
-        edge.band = edge.inside == -1
-    graph = spacing_graph(cell, "y", make_context(rules))
-    assert arcs_between(graph, rail, wire) == [("space", 220, "M1.e")]

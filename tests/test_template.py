@@ -162,3 +162,9 @@ def test_tie_psd_top_just_past(numbers):
     changed = copy.deepcopy(numbers)
     changed["tap"]["tie_psd_top_max_nm"] = 1165
     assert any("below the band" in problem for problem in template_problems(changed))
+
+
+# rule out the 10 um wide-metal rules: no shape can be that wide across both axes
+@pytest.mark.parametrize("rule", ["M1.f", "Mn.f"])
+def test_row_lower_than_widest_metal_rule(row, tech, rule):
+    assert row.height < tech.length(rule + "_w")

@@ -2,6 +2,7 @@
 
 import pytest
 
+from retarget import GRID_NM
 from retarget.compact import solve_axis
 from retarget.constraints import user
 from retarget.geometry import box
@@ -62,7 +63,9 @@ def test_pass_fixes_row_size(make_cell, make_context, row):
     assert size == row.height
     assert (graph.arcs[(SOURCE, SINK)].weight, graph.arcs[(SINK, SOURCE)].weight) == (row.height, -row.height)
     graph, record, size = solve_axis(cell, "x", context)
-    assert record.minimum == 90 + 90
+
+    # two margins, and the one grid step that edge order keeps across the box
+    assert record.minimum == 90 + GRID_NM + 90
     assert size == context.width == row.site_width
 
 

@@ -2,7 +2,7 @@
 
 import pytest
 
-from retarget import RetargetError
+from retarget import GRID_NM, RetargetError
 from retarget.constraints import width
 from retarget.geometry import box, from_points
 from retarget.graph import SINK, SOURCE, Graph
@@ -60,11 +60,11 @@ def test_exact_size(make_cell, make_context):
     assert graph.arcs[(high.node, low.node)].weight == -160
 
 
-# keep the source order
+# keep the source order, with every edge at least one grid step long
 def test_edge_order(make_cell, make_context):
     cell = make_cell(("Metal1", L_SHAPE))
     graph = width_graph(cell, "x", make_context([]))
-    assert arc_positions(graph, "order") == [(0, 100, 0), (0, 300, 0), (100, 300, 0)]
+    assert arc_positions(graph, "order") == [(0, 100, GRID_NM), (0, 300, GRID_NM), (100, 300, GRID_NM)]
 
 
 # keep the larger area

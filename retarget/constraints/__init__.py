@@ -1,9 +1,9 @@
 """Constraint generators (TECHMIG chapter 2)."""
 
-from . import overlap, spacing, transistor, user, width
+from . import narrow, overlap, spacing, transistor, user, width
 
 
-def generate(cell, graph, context, skip=()):
+def generate(cell, graph, context):
     """Add every kind of constraint for the graph's axis."""
-    for module in (width, spacing, overlap, transistor, user):
-        module.generate(cell, graph, context, skip)
+    for module in (width, narrow, spacing, overlap, transistor, user):
+        module.generate(cell, graph, context)

@@ -57,9 +57,7 @@ def remembered(cell, outer, inner, axis, value):
     return cell.enclosures[key]
 
 
-def generate(cell, graph, context, skip=()):
-    if "enclose" in skip:
-        return
+def generate(cell, graph, context):
     axis = graph.axis
     rules = [rule for rule in context.rules if rule.kind == "enclose"]
     for inner in cell.polygons:

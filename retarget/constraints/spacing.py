@@ -43,26 +43,30 @@ def candidates(cell, axis):
     return near, far
 
 
-def edge_classes(edge):
-    classes = set(edge.poly.classes)
-    if edge.poly.kind == "rail" and not edge.band:
-        classes.discard("rail")
-    return classes
+def is_wide(edge):
+    """A rail's inner edge, or any edge of a shape drawn wide."""
+    return edge.wide or edge.poly.wide
 
 
-def generate(cell, graph, context, skip=()):
+def generate(cell, graph, context):
     axis = graph.axis
+    wide_rules = [rule for rule in context.rules if rule.kind == "wide"]
     near_edges, far_edges = candidates(cell, axis)
     for near in near_edges:
-        near_classes = edge_classes(near)
+        near_classes = near.poly.classes
         for far in far_edges:
             kind, apart = shadow(near, far)
-            if kind is None or kind in skip:
+            if kind is None:
                 continue
-            far_classes = edge_classes(far)
+            far_classes = far.poly.classes
             forward = rules_for(context, "space", near_classes, far_classes)
             backward = rules_for(context, "space", far_classes, near_classes)
-            rule = max((r for r in (forward, backward) if r is not None), key=lambda r: r.value, default=None)
+            found = [r for r in (forward, backward) if r is not None]
+
+            # keep the wide-metal space from a wide edge, whatever the run
+            if is_wide(near) or is_wide(far):
+                found += [r for r in wide_rules if r.first in near_classes and r.first in far_classes]
+            rule = max(found, key=lambda r: r.value, default=None)
             if rule is None:
                 continue
             # the other axis is frozen in this pass, so a pair already that far apart across it is safe

@@ -1,7 +1,7 @@
 """Transistor sizes from the settings table (TECHMIG 2.5)."""
 
 
-def generate(cell, graph, context, skip=()):
+def generate(cell, graph, context):
     axis = graph.axis
     for device in cell.transistors:
         if device.length_axis == axis:

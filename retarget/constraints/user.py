@@ -3,7 +3,7 @@
 from ..graph import SINK, SOURCE
 
 
-def generate(cell, graph, context, skip=()):
+def generate(cell, graph, context):
     axis = graph.axis
     row = context.row
 
@@ -18,8 +18,13 @@ def generate(cell, graph, context, skip=()):
 
     # keep side margins so that any two cells abut
     # Shared shapes keep them on their free edges, such as a rail's straps.
+    wide_rules = [rule for rule in context.rules if rule.kind == "wide"]
     for polygon in cell.polygons:
         margin = max((row.margins.get(name, 0) for name in polygon.classes), default=0)
+
+        # A wide edge needs its rule's whole space across the side, less what a narrow neighbour keeps.
+        if polygon.wide:
+            margin = max([margin] + [rule.value - row.margins.get(rule.first, 0) for rule in wide_rules if rule.first in polygon.classes])
         for edge in polygon.axis_edges(axis):
             if edge.fixed is not None:
                 continue

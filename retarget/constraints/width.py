@@ -1,5 +1,6 @@
 """Minimum width by scanline (TECHMIG 2.2.1), exact sizes, area rules and edge order."""
 
+from .. import GRID_NM
 from ..tech import area_length_nm
 from .common import rules_for
 
@@ -34,21 +35,21 @@ def source_order(polygon, axis):
     return polygon.order[axis]
 
 
-def generate(cell, graph, context, skip=()):
+def generate(cell, graph, context):
     axis = graph.axis
     for polygon in cell.polygons:
         classes = polygon.classes
         rule = rules_for(context, "width", classes, classes)
         exact = rule is not None and rule.qualifier == "="
         for low, high in slab_pairs(polygon, axis):
-            if rule is not None and "width" not in skip:
+            if rule is not None:
                 graph.add(low, high, rule.value, "width", rule.name)
                 if exact:
                     graph.add(high, low, -rule.value, "width", rule.name)
 
         # keep consecutive edges of one polygon in their source order
         for first, second in source_order(polygon, axis):
-            graph.add(first, second, 0, "order")
+            graph.add(first, second, GRID_NM, "order")
 
         # turn the area rule into a length, given the other axis as it now stands
         area = None
@@ -56,7 +57,7 @@ def generate(cell, graph, context, skip=()):
             if candidate.kind == "area" and candidate.first in classes:
                 if area is None or candidate.area_um2 > area.area_um2:
                     area = candidate
-        if area is None or "area" in skip:
+        if area is None:
             continue
         if not polygon.is_box() and polygon.area() >= 2 * area.area_um2 * 1e6:
             continue

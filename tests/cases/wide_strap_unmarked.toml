@@ -1,0 +1,12 @@
+cell = "sable8t_wide_strap_unmarked"
+source = "wide_strap.cif"
+
+[pins.Y]
+track = 0
+row = 5
+direction = "OUTPUT"
+
+[pins.B]
+track = 1
+row = 5
+direction = "INPUT"

@@ -1,0 +1,11 @@
+cell = "sable8t_z_strap"
+
+[pins.Y]
+track = 2
+row = 4
+direction = "OUTPUT"
+
+[pins.A]
+track = 1
+row = 4
+direction = "INPUT"

@@ -47,6 +47,7 @@ Every polygon keeps a margin from each cell side, the largest among its classes.
 | Metal2 | 0.105 | half of M2.b (0.21) |
 | `tiepsd` (pSD over a substrate tie) | 0.20 | pSD.j (0.30) less the Activ margin (0.105) asks 0.195. The template holds 0.20, which also exceeds half of pSD.b (0.155). |
 | `ntie` (NWell tie) | 0.23 | the band's side overhang (0.20) plus pSD.d1 (0.03), because a neighbour's band reaches 0.20 um into the cell |
+| wide metal (`[[wide]]` in the settings) | 0.13 on Metal1, 0.135 on Metal2 | M1.e (0.22) less the Metal1 margin (0.09), or M2.e (0.24) less the Metal2 margin (0.105), so a narrow neighbour across the side keeps the wide-metal space. The compactor works it out from the rule table, not from the template. |
 
 Rules between two different layers hold across a side by the sum of two margins, or of a margin and an overhang. These are the sums that matter:
 

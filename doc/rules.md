@@ -16,8 +16,9 @@ The notation is the one of "TECHMIG: A Layout Tool for Technology Migration" (se
 | `A A RULE area` | area | The polygon reaches the area RULE, turned into a length as described below. | `constraints/width.py` |
 | `A B RULE` | enclosure or extension | Where an A polygon overlaps a B polygon, each edge of B has an A edge on the same side at least RULE beyond it. A gate end cap (`GatPoly Activ Gat.c`) is written the same way. | `constraints/overlap.py` (thesis 2.4) |
 | `A B RULE ends` | end cap | An enclosure that applies only on the axis along which the metal runs through the cut. | `constraints/overlap.py` |
+| `-A -A RULE wide` | wide-metal space | The larger space of a layer next to wide metal. Its width condition and run length are the kit's `RULE_w` and `RULE_cr`. See "Wide metal" below. | `constraints/spacing.py`, `constraints/narrow.py`, `retarget/wide.py` |
 
-The reader itself knows four kinds, `space`, `width`, `area` and `enclose`. An exact width is a width with the `=` qualifier, an end cap is an enclosure with `ends`, and an extension is an enclosure of the same kind. A line that pairs an inside edge with an outside edge is rejected.
+The reader itself knows five kinds, `space`, `width`, `area`, `enclose` and `wide`. An exact width is a width with the `=` qualifier, an end cap is an enclosure with `ends`, and an extension is an enclosure of the same kind. A line that pairs an inside edge with an outside edge is rejected, and so is a `wide` line that names two layers or inside edges.
 
 A space rule between two names applies in both orders, so `-pSD -nactiv pSD.j` also holds when the N+ Activ lies to the left of or below the pSD. When several lines match one pair of edges, the largest value holds. An enclosure is found where the two polygons overlap when its axis is first compacted, and is kept through the later passes.
 
@@ -38,7 +39,6 @@ The thesis writes a conditional rule by adding an attribute to the edge name, fo
 | `pcont` | Cont and pactiv | contact on PMOS Activ | Cnt.g2 |
 | `band` | pSD and NWell | the PMOS pSD band of the row template | no rule line. The cell reader requires every pSD that spans the cell to be in this class. |
 | `tiepsd` | pSD not NWell | pSD over a substrate tie | side margin and the tie pSD top limit of the row template |
-| `rail` | Metal1 rail | Metal1 shape labelled VSS or VDD | M1.e |
 
 ## Approximated rules
 
@@ -48,11 +48,25 @@ Some kit rules depend on a shape the compactor does not build, such as the gate 
 |---|---|---|
 | pSD.i | pSD enclosure of a PFET gate, 0.30 um | 0.30 um of pSD around the whole P+ Activ in NWell, not only around the gate. This is stricter than the kit and also covers pSD.c (0.18 um). |
 | pSD.j | pSD space to an NFET gate, 0.30 um | 0.30 um from pSD to the whole N+ Activ in the substrate, not only to the gate. This is stricter than the kit and also covers pSD.d (0.18 um). |
-| M1.e | 0.22 um between Metal1 lines when one of them is wider than 0.3 um and they run side by side for more than 1.0 um | 0.22 um between a rail's inner edge (the long edge at y = 0.22 um or y = 3.14 um that faces into the cell) and every Metal1 edge facing it, whatever the width and run length. Wide Metal1 that is not a rail gets only M1.b. |
+| M1.e, M2.e | 0.22 um (Metal1) or 0.24 um (Metal2) between lines when one of them is wider than 0.3 um (0.39 um) and they run side by side for more than 1.0 um | Every edge of a wide shape keeps the larger space from each edge of its layer that faces it, whatever the run length. Every other shape is held under the width condition. See "Wide metal" below. |
 | M1.c1, V1.c1 | 0.05 um Metal1 end cap over a contact or a Via1 | The end cap applies across the ends of the wire as the source draws it. The cell reader measures the metal through the cut's centre along x and along y and takes the longer extent as the axis along which the metal runs. The end cap applies on that axis only, or on both axes when the two extents are equal. The other sides get M1.c (0) or V1.c (0.01 um). |
 | Act.d, Gat.e, M1.d, M2.d, pSD.k | minimum area | The area becomes a minimum length on the axis of the current pass. The length is the area divided by the polygon's extent across that axis as it stands at that pass, rounded up to the 5 nm grid. A polygon that is not a rectangle is measured by its bounding box, and gets no area arc when it already has at least twice the rule's area. |
 
 Compaction alternates x and y passes, and the last pass is a y pass, so the length set in the last x pass rests on the heights of the pass before. After the last pass the compactor builds both graphs again on the final layout and checks every arc, so an area length that no longer holds stops the run. The bounding box overstates the area of an L-shaped polygon, and only the kit's DRC checks the true area of such a shape.
+
+## Wide metal
+
+The kit's deck finds the wide part of a metal layer by sizing it down and up by half the width condition, so a shape is wide where a square more than 0.3 um (Metal1) or 0.39 um (Metal2) across fits inside it. It then asks for the larger space between that wide part and any other metal of the layer where the two run side by side for more than 1.0 um. In the kit's main deck these are the only width- or run-dependent spacing rules for the layers the compactor draws, apart from M1.f and M2.f, which cannot apply. The extra deck adds Cnt.b1 and V1.b1, which depend on the size of a contact array (see below), and the metal slit rules, which start at shapes several micrometres wide on both axes and so cannot apply in the row either.
+
+A wide shape is either a rail or a shape that the cell settings mark wide. Every other shape is held narrow, because longest-path placement pushes free edges towards the left and bottom sides and would otherwise widen a strap without limit.
+
+| Shape | What the compactor does |
+|---|---|
+| Rail | The rail's inner edge (y = 0.22 um or 3.14 um) keeps the wide-metal space from every edge that faces it. The rail's straps are held narrow like any other shape. |
+| Marked wide (`[[wide]]` in the settings) | Every edge keeps the wide-metal space from every edge of the layer in its shadow, and 0.13 um from each cell side (M1.e less the 0.09 um Metal1 margin), so that a narrow neighbour across the side keeps M1.e. |
+| Any other shape | Each maximal rectangle of the source polygon is held at most 0.3 um (0.39 um) across its thinner source axis, by an upper-bound arc of kind `narrow` between the edges that bound it. A square is held across x and may grow along y. |
+
+The wide-metal space is applied whatever the run length, which is stricter than the kit. After the last pass the compactor measures the rule exactly as the deck does, with KLayout, on the cell alone, beside a copy of itself and beside its mirror image. The deck runs this check shielded, so it misses two wide shapes that face each other, because each wide part is shielded by its own metal edge. The compactor checks unshielded, which catches that pair too. A breach stops the run with exit status 1 and leaves no GDS.
 
 ## Kit rules and where they are held
 
@@ -133,8 +147,8 @@ The table covers the kit's front-end rules and the Metal1, Via1 and Metal2 rules
 | M1.c | 0 | Metal1 enclosure of Cont | `Metal1 Cont M1.c` |
 | M1.c1 | 0.05 | Metal1 end cap over Cont | `Metal1 Cont M1.c1 ends`, approximated as above |
 | M1.d | 0.09 um2 | Metal1 area | `Metal1 Metal1 M1.d area`, approximated as above |
-| M1.e | 0.22 | space next to Metal1 wider than 0.3 um over a run longer than 1.0 um | `-rail -Metal1 M1.e`, approximated as above |
-| M1.f | 0.6 | space next to Metal1 wider than 10 um | kit's DRC. No shape in a 3.36 um cell can be 10 um wide. |
+| M1.e | 0.22 | space next to Metal1 wider than 0.3 um over a run longer than 1.0 um | `-Metal1 -Metal1 M1.e wide`, approximated as above and checked exactly on the final layout |
+| M1.f | 0.6 | space next to Metal1 wider than 10 um over a run longer than 10 um | cannot apply. A shape must be wider than 10 um across both axes, and the row is 3.36 um high. `tests/test_template.py` checks the row height against `M1_f_w`. |
 | M1.g, M1.i | 0.20, 0.22 | 45-degree Metal1 | kit's DRC. The compactor rejects inclined edges. |
 | M1.j, M1.k | 35 %, 60 % | Metal1 density | kit's DRC, a chip-level rule |
 | Pin.e | 0 | Metal1 enclosure of Metal1 pin | held by the GDS writer, which draws each pin shape as a copy of its Metal1 shape |
@@ -158,8 +172,8 @@ The table covers the kit's front-end rules and the Metal1, Via1 and Metal2 rules
 | M2.c | 0.005 | Metal2 enclosure of Via1 | `Metal2 Via1 Mn.c` |
 | M2.c1 | 0.05 | Metal2 end cap over Via1 | kit's DRC. The kit's DRC rule tables list M2.c1, but the kit's DRC data has no key for it, so the table cannot name it. |
 | M2.d | 0.144 um2 | Metal2 area | `Metal2 Metal2 Mn.d area`, approximated as above |
-| M2.e | 0.24 | space next to Metal2 wider than 0.39 um over a run longer than 1.0 um | kit's DRC. The table has no line for it. |
-| M2.f | 0.6 | space next to Metal2 wider than 10 um | kit's DRC, for the same reason as M1.f |
+| M2.e | 0.24 | space next to Metal2 wider than 0.39 um over a run longer than 1.0 um | `-Metal2 -Metal2 Mn.e wide`, approximated as above and checked exactly on the final layout |
+| M2.f | 0.6 | space next to Metal2 wider than 10 um over a run longer than 10 um | cannot apply, for the same reason as M1.f |
 | M2.g, M2.i | 0.24 | 45-degree Metal2 | kit's DRC. The compactor rejects inclined edges. |
 | M2.j, M2.k | 35 %, 60 % | Metal2 density | kit's DRC, a chip-level rule |
 
