@@ -204,18 +204,36 @@ def front_graph(across):
     return graph
 
 
-# drop a spacing arc reached through the polygon in front
-def test_front_removes_spacing_arc_behind_a_polygon():
-    graph = front_graph(160)
+# drop a spacing arc reached through the polygon in front, down to equality
+@pytest.mark.parametrize("across", [160, 140])
+def test_front_removes_spacing_arc_behind_a_polygon(across):
+    graph = front_graph(across)
     assert graph.trim_front() == 1
     assert ("q", "e") not in weights(graph)
 
 
-# keep it where the path through the polygon is weaker
+# keep it where the path through the polygon is 5 nm short
 def test_front_keeps_stronger_spacing_arc():
     graph = front_graph(135)
     assert graph.trim_front() == 0
     assert weights(graph)[("q", "e")] == 500
+
+
+def two_front_graph(first, second):
+    """Two polygons in front of q on the way to e, of widths 'first' (a, b) and 'second' (c, d)."""
+    arcs = [("q", "a", 180), ("b", "e", 180), ("q", "c", 180), ("d", "e", 180), ("q", "e", 500)]
+    graph, number = graph_of("qabcde", arcs)
+    graph.add(number["a"], number["b"], first, "width")
+    graph.add(number["c"], number["d"], second, "width")
+    return graph
+
+
+# look past a short path to one at equality, in either node order
+@pytest.mark.parametrize("first, second, removed", [(135, 140, 1), (140, 135, 1), (135, 130, 0), (130, 135, 0)])
+def test_front_tries_every_polygon(first, second, removed):
+    graph = two_front_graph(first, second)
+    assert graph.trim_front() == removed
+    assert (("q", "e") in weights(graph)) == (removed == 0)
 
 
 # the triangle test alone does not see a three-arc path

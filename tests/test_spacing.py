@@ -2,7 +2,7 @@
 
 import pytest
 
-from retarget.constraints import spacing
+from retarget.constraints import spacing, width
 from retarget.geometry import box
 from retarget.graph import Graph
 from retarget.rules import Rule
@@ -135,3 +135,27 @@ def test_rail_inner_edge_takes_wide_space(make_cell, make_context):
         edge.band = edge.inside == -1
     graph = spacing_graph(cell, "y", make_context(rules))
     assert arcs_between(graph, rail, wire) == [("space", 220, "M1.e")]
+
+
+def front_cell(make_cell, make_context, short):
+    """Activ, a gate and Activ in a line, with an Activ space rule 'short' nm above the path through the gate."""
+    gate_space = Rule("space", "GatPoly", "Activ", "Gat.d", 70)
+    gate_width = Rule("width", "GatPoly", "GatPoly", "Gat.a", 130)
+    direct = Rule("space", "Activ", "Activ", "Other.a", 2 * gate_space.value + gate_width.value + short)
+    cell = make_cell(("Activ", (0, 0, 200, 200)), ("GatPoly", (400, 0, 530, 200)), ("Activ", (730, 0, 930, 200)))
+    graph = Graph("x", cell.edges("x"))
+    context = make_context([gate_space, gate_width, direct])
+    spacing.generate(cell, graph, context)
+    width.generate(cell, graph, context)
+    return cell, graph
+
+
+# drop the Activ space at equality, keep it 5 nm short of it
+@pytest.mark.parametrize("short, kept", [(0, False), (5, True)])
+def test_front_relation_at_equality(make_cell, make_context, short, kept):
+    cell, graph = front_cell(make_cell, make_context, short)
+    left, _, right = cell.polygons
+    key = (right_edge(left).node, left_edge(right).node)
+    assert graph.arcs[key].note == "Other.a"
+    assert graph.trim_front() == (0 if kept else 1)
+    assert (key in graph.arcs) == kept

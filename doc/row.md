@@ -25,7 +25,19 @@ The band starts with the NWell at 1.47 um, which keeps an NMOS Activ at 1.16 um 
 
 ## Transistor budget
 
-A PMOS Activ must keep NW.c (0.31 um) from the NWell bottom and pSD.i (0.30 um) from the band top, so it lies between y = 1.78 and 2.905 um. A PMOS is therefore at most 1.125 um wide in one finger. An NMOS Activ lies between the Activ margin of 0.105 um and the limit of 1.16 um, so an NMOS is at most 1.055 um wide in one finger. Wider devices need more fingers.
+A transistor's width runs up the row, so the row height limits a device of one finger. The compactor stops with exit status 2 and a positive cycle when a device is set wider than the table below allows.
+
+An NMOS Activ must stay NW.d (0.31 um) below the NWell. Below the channel the gate poly must pass the Activ by its Gat.c end cap (0.18 um), and the poly keeps the GatPoly margin (0.09 um) from the bottom side. The Activ margin (0.105 um) and pSD.j from the band are weaker limits. The top end cap reaches 1.34 um, but no rule relates GatPoly to NWell or to the band, so it sets no limit.
+
+A PMOS Activ must lie NW.c (0.31 um) inside the NWell bottom and pSD.i (0.30 um) inside the band top. Its end caps set no limit. The bottom cap ends at 1.60 um inside the NWell, and the top cap ends at 3.085 um, 0.185 um below the GatPoly margin.
+
+| Limit | NMOS (um) | PMOS (um) |
+|---|---|---|
+| Activ bottom | 0.09 + 0.18 = 0.27 (GatPoly margin, Gat.c) | 1.47 + 0.31 = 1.78 (NWell, NW.c) |
+| Activ top | 1.47 - 0.31 = 1.16 (NWell, NW.d) | 3.205 - 0.30 = 2.905 (band, pSD.i) |
+| Widest single finger | 0.89 | 1.125 |
+
+When one gate runs from the NMOS up to the PMOS, as in an inverter, it has no end caps between the two devices, and the widths add to at most 0.89 + 1.125 = 2.015 um. Wider devices need more fingers. The budget test, `tests/test_budget.py`, derives both limits from the kit's rules and the template, and builds each device at its limit and 5 nm past it.
 
 ## Pin tracks
 
