@@ -103,6 +103,34 @@ def _classify(cell, classes):
                 raise RetargetError(f"{polygon.name}: Activ lies partly in {layer}")
 
 
+def _where(polygon):
+    """Centre of a polygon's box in um, for messages."""
+    x0, y0, x1, y1 = polygon.bbox()
+    return f"({(x0 + x1) / 2000:.2f}, {(y0 + y1) / 2000:.2f}) um"
+
+
+def _check_cuts(cell):
+    """Hold every contact and via wholly inside the layers it joins."""
+    layers = {}
+    for polygon in cell.polygons:
+        layers.setdefault(polygon.layer, kdb.Region())
+        layers[polygon.layer] += _region(polygon)
+
+    def outside(cut, layer):
+        return not (_region(cut) - layers.get(layer, kdb.Region())).is_empty()
+
+    for cut in cell.polygons:
+        if cut.layer == "Cont":
+            if outside(cut, "Metal1"):
+                raise RetargetError(f"{cut.name} at {_where(cut)} is not wholly inside Metal1")
+            if outside(cut, "Activ") and outside(cut, "GatPoly"):
+                raise RetargetError(f"{cut.name} at {_where(cut)} is neither wholly inside Activ nor wholly inside GatPoly")
+        elif cut.layer == "Via1":
+            for layer in ("Metal1", "Metal2"):
+                if outside(cut, layer):
+                    raise RetargetError(f"{cut.name} at {_where(cut)} is not wholly inside {layer}")
+
+
 def _run_axis(cut, metal):
     """Axis along which the metal runs through a contact or via."""
     x0, y0, x1, y1 = cut.bbox()
@@ -164,6 +192,8 @@ def build(source, settings, row, classes):
             raise RetargetError(f"{polygon.name}: a full-width pSD must lie in NWell")
         if polygon.kind != "band" and "band" in polygon.classes:
             raise RetargetError(f"{polygon.name}: a pSD in NWell must be the band and span the cell")
+
+    _check_cuts(cell)
 
     # record the axis each cut's metal runs along
     for cut in cell.polygons:
@@ -241,7 +271,21 @@ def _pair(polygon, axis, low, high, across):
     return tuple(found)
 
 
+def _piece_at(pieces, x, y):
+    """Index of the polygon of pieces that holds the 1 nm square above and right of (x, y), or None."""
+    probe = kdb.Region(kdb.Box(x, y, x + 1, y + 1))
+    for index, piece in enumerate(pieces.each()):
+        if not (kdb.Region(piece) & probe).is_empty():
+            return index
+    return None
+
+
 def _transistors(cell, settings):
+    # gather all poly, since any of it splits an Activ
+    poly_region = kdb.Region()
+    for polygon in cell.polygons:
+        if polygon.layer == "GatPoly":
+            poly_region += _region(polygon)
     for entry in settings.transistors:
         x, y = entry.at
         poly = [p for p in cell.polygons if p.layer == "GatPoly" and p.contains(x, y)]
@@ -263,6 +307,18 @@ def _transistors(cell, settings):
             width_edges = _pair(activ, "x", *activ_x, y)
         else:
             raise RetargetError(f"{cell.name}: transistor {entry.name}: the poly does not cross the Activ")
+
+        # check that the gate cuts its Activ in two
+        pieces = _region(activ) - poly_region
+        if length_axis == "x":
+            sides = (_piece_at(pieces, poly_x[0] - 1, y), _piece_at(pieces, poly_x[1], y))
+        else:
+            sides = (_piece_at(pieces, x, poly_y[0] - 1), _piece_at(pieces, x, poly_y[1]))
+        if None in sides or sides[0] == sides[1]:
+            raise RetargetError(
+                f"{cell.name}: transistor {entry.name} at ({x / 1000:.2f}, {y / 1000:.2f}) um: "
+                f"{poly.name} does not cut {activ.name} in two, so the channel is bypassed"
+            )
         kind = "pmos" if "pactiv" in activ.classes else "nmos"
         if kind != entry.kind:
             raise RetargetError(f"{cell.name}: transistor {entry.name} is drawn as {kind}, set as {entry.kind}")

@@ -67,3 +67,39 @@ def test_run_axis(make_cell, metal, run):
     cell = make_cell(("Cont", (20, 20, 180, 180)), ("Metal1", metal))
     contact, wire = cell.polygons
     assert layout._run_axis(contact, wire) == run
+
+
+# hold cuts inside the layers they join
+def test_cuts_at_the_limit_pass(cases, row, rule_table):
+    cell = build(source.read(cases / "cut_good.cif"), cases / "layout_plain.toml", row, rule_table)
+    assert sorted(polygon.layer for polygon in cell.polygons if polygon.layer in ("Cont", "Via1")) == ["Cont", "Cont", "Via1"]
+
+
+CUT_BREACHES = {
+    "cut_cont_bare.cif": r"Cont1 at \(0\.80, 1\.20\) um is not wholly inside Metal1",
+    "cut_cont_metal1.cif": r"Cont1 at \(0\.80, 1\.20\) um is not wholly inside Metal1",
+    "cut_cont_activ.cif": r"Cont1 at \(0\.80, 1\.20\) um is neither wholly inside Activ nor wholly inside GatPoly",
+    "cut_cont_straddle.cif": r"Cont1 at \(0\.80, 1\.20\) um is neither wholly inside Activ nor wholly inside GatPoly",
+    "cut_via_metal1.cif": r"Via11 at \(1\.60, 3\.00\) um is not wholly inside Metal1",
+    "cut_via_metal2.cif": r"Via11 at \(1\.60, 3\.00\) um is not wholly inside Metal2",
+}
+
+
+@pytest.mark.parametrize("name", CUT_BREACHES)
+def test_cut_breach_fails(cases, row, rule_table, name):
+    with pytest.raises(RetargetError, match=CUT_BREACHES[name]):
+        build(source.read(cases / name), cases / "layout_plain.toml", row, rule_table)
+
+
+# require the gate to cut its Activ in two
+@pytest.mark.parametrize("name, axis", [("gate_vertical_flush.cif", "x"), ("gate_horizontal_flush.cif", "y")])
+def test_gate_ending_flush_passes(cases, row, rule_table, name, axis):
+    cell = build(source.read(cases / name), cases / "gate_case.toml", row, rule_table)
+    assert [(device.name, device.length_axis) for device in cell.transistors] == [("MN0", axis)]
+
+
+@pytest.mark.parametrize("name", ["gate_vertical_end.cif", "gate_horizontal_end.cif"])
+def test_gate_ending_inside_activ_fails(cases, row, rule_table, name):
+    message = r"transistor MN0 at \(1\.20, 2\.00\) um: GatPoly1 does not cut Activ1 in two, so the channel is bypassed"
+    with pytest.raises(RetargetError, match=message):
+        build(source.read(cases / name), cases / "gate_case.toml", row, rule_table)
