@@ -13,7 +13,7 @@ all: cells
 # Retarget every source in one process, so gdsfactory is imported once
 cells: build/cells.stamp
 
-build/cells.stamp: $(SETTINGS) $(wildcard source/*.cif) rules/sg13g2.rules rows/sable8t.toml $(wildcard retarget/*.py retarget/*/*.py) $(VENV_DIR)/.stamp
+build/cells.stamp: $(SETTINGS) $(wildcard source/*.cif) $(wildcard cells/*.spice) rules/sg13g2.rules rows/sable8t.toml $(wildcard retarget/*.py retarget/*/*.py) $(VENV_DIR)/.stamp
 	$(VENV_PYTHON) -m retarget.cli $(SETTINGS) --out build/gds --lef build/lef --report build/report
 	touch $@
 

@@ -6,7 +6,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import RetargetError, layout, lef, rules, row as row_module, settings as settings_module, source, tech as tech_module, write
+from . import RetargetError, layout, lef, netlist, rules, row as row_module, settings as settings_module, source, tech as tech_module, write
 from .compact import Context, compact
 from .solve import PositiveCycle
 
@@ -36,6 +36,7 @@ def run_cell(path, args, tech, row, rule_list, classes):
     started = time.monotonic()
     drawn = source.read(settings.source, row.lambda_nm)
     cell = layout.build(drawn, settings, row, classes)
+    netlist.check(drawn, settings)
     context = Context(rule_list, row, row.landing(tech))
     result = compact(cell, context, args.rounds)
     write.write(cell, result, tech, row, gds)

@@ -1,5 +1,6 @@
 """Cell settings reader."""
 
+import os
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -34,6 +35,7 @@ class Pin:
 class Settings:
     cell: str
     source: Path
+    schematic: Path = None
     transistors: list = field(default_factory=list)
     pins: dict = field(default_factory=dict)
 
@@ -59,7 +61,10 @@ def read(path, row):
     source_name = data.get("source", path.stem + ".cif")
     if not isinstance(source_name, str):
         raise RetargetError(f"{path}: 'source' must be a file name")
-    settings = Settings(cell=cell, source=path.parent / source_name)
+    schematic_name = data.get("schematic", f"../cells/{cell}.spice")
+    if not isinstance(schematic_name, str) or not schematic_name:
+        raise RetargetError(f"{path}: 'schematic' must be a file name")
+    settings = Settings(cell=cell, source=path.parent / source_name, schematic=Path(os.path.normpath(path.parent / schematic_name)))
 
     # read the transistor table
     table = data.get("transistor", [])

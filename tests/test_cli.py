@@ -1,7 +1,9 @@
 """retarget command tests."""
 
+import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import klayout.db as db
@@ -58,6 +60,49 @@ def test_settings_error_exit(tmp_path):
     assert done.returncode == 1, done.stderr
     assert "Metal1 track 1 cannot hold a pin" in done.stderr
     assert "Traceback" not in done.stderr
+    assert not gds.exists()
+
+
+# stop on a source check, naming the shape
+SOURCE_CHECKS = {
+    "cut_cont_bare.cif": ("layout_plain.toml", "Cont1 at (0.80, 1.20) um is not wholly inside Metal1"),
+    "cut_via_metal2.cif": ("layout_plain.toml", "Via11 at (1.60, 3.00) um is not wholly inside Metal2"),
+    "gate_vertical_end.cif": ("gate_case.toml", "transistor MN0 at (1.20, 2.00) um: GatPoly1 does not cut Activ1 in two"),
+    "gate_horizontal_end.cif": ("gate_case.toml", "transistor MN0 at (1.20, 2.00) um: GatPoly1 does not cut Activ1 in two"),
+}
+
+
+@pytest.mark.parametrize("drawing", SOURCE_CHECKS)
+def test_source_check_exit(tmp_path, drawing):
+    base, message = SOURCE_CHECKS[drawing]
+    settings = tmp_path / base
+    settings.write_text(f'source = "{CASES / drawing}"\n' + (CASES / base).read_text())
+    shutil.copy(CASES / "gate_case.spice", tmp_path)
+    cell = tomllib.loads(settings.read_text())["cell"]
+    gds = stale(tmp_path, cell)
+    done = run(settings, tmp_path)
+    assert done.returncode == 1, done.stderr
+    assert message in done.stderr
+    assert "Traceback" not in done.stderr
+    assert not gds.exists()
+
+
+def test_netlist_check_exit(tmp_path):
+    gds = stale(tmp_path, "sable8t_netlist_buf")
+    done = run(CASES / "netlist_buf_short.toml", tmp_path)
+    assert done.returncode == 1, done.stderr
+    assert "source net Y, taken for schematic net N1, also joins" in done.stderr
+    assert "Traceback" not in done.stderr
+    assert not gds.exists()
+
+
+def test_missing_schematic_exit(tmp_path):
+    settings = tmp_path / "case.toml"
+    settings.write_text(f'cell = "sable8t_cut_good"\nsource = "{CASES / "cut_good.cif"}"\n')
+    gds = stale(tmp_path, "sable8t_cut_good")
+    done = run(settings, tmp_path)
+    assert done.returncode == 1, done.stderr
+    assert f"cannot read schematic {tmp_path.parent / 'cells' / 'sable8t_cut_good.spice'}" in done.stderr
     assert not gds.exists()
 
 

@@ -1,5 +1,6 @@
 # inv_1 settings with MP0 set as an NMOS and MN0 renamed
 cell = "sable8t_inv_1"
+schematic = "../../cells/sable8t_inv_1.spice"
 
 [[transistor]]
 name = "MN1"

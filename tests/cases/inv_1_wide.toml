@@ -1,5 +1,6 @@
 # inv_1 settings with MN0 wider than its schematic says
 cell = "sable8t_inv_1"
+schematic = "../../cells/sable8t_inv_1.spice"
 
 [[transistor]]
 name = "MN0"

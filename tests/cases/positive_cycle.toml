@@ -1,6 +1,7 @@
 # MN0 is 3.2 um wide: with its two Gat.c end caps and the poly margins it needs
 # 3.74 um of a 3.36 um row, so the cell height closes a positive cycle
 cell = "sable8t_positive_cycle"
+schematic = "positive_cycle.spice"
 
 [[transistor]]
 name = "MN0"
