@@ -12,14 +12,55 @@ Each cell gives `build/gds/sable8t_CELL.gds`, `build/lef/sable8t_CELL.lef` and a
 
 The source is one CIF symbol. Its `DS` scale converts coordinates to nanometres, and every coordinate must then lie on the lambda grid of the row template (0.1 um). Layers carry the MOSIS SCMOS names of the architecture's table. Port labels are `94` records inside their Metal1 shape. Labels VSS and VDD mark the rails, and the rails set the source cell's left and right sides. A text size that KLayout writes after the position is ignored.
 
-The settings file names the cell, lists each transistor by a point inside its gate with its type, W and L, and places each pin on a Metal2 track and a Metal1 row with its LEF direction.
+The settings file names the cell and its schematic, lists each transistor by a point inside its gate with its type, W and L, and places each pin on a Metal2 track and a Metal1 row with its LEF direction.
 
 | Key | Example | Meaning |
 |---|---|---|
 | `cell` | `"sable8t_inv_1"` | cell name, with the row's prefix |
 | `source` | `"inv_1.cif"` | source file, by default the settings file's name with `.cif` |
+| `schematic` | `"../cells/sable8t_inv_1.spice"` | the cell's schematic, relative to the settings file, by default `../cells/CELL.spice` with the full cell name |
 | `[[transistor]]` `name`, `type`, `at`, `w_um`, `l_um` | `"MN0"`, `"nmos"`, `[16, 14]`, `0.74`, `0.13` | gate point in lambda and the target size, equal to the schematic |
 | `[pins.NAME]` `track`, `row`, `direction` | `0`, `3`, `"INPUT"` | Metal2 track k at x = 0.24 + 0.48 k um, Metal1 row k at y = 0.42 k um (k = 2 to 6) |
+
+## Source checks
+
+Before any pass runs, `retarget` checks that the source is sound and that it is the circuit of its schematic. A failed check stops the run with exit status 1, names the shape, net or device, and leaves no GDS or LEF behind. The geometry checks run on the merged source shapes.
+
+| Check | What must hold |
+|---|---|
+| Contacts | every Cont lies wholly inside Metal1, and wholly inside Activ or wholly inside GatPoly. A contact half on Activ and half on poly fails |
+| Vias | every Via1 lies wholly inside Metal1 and wholly inside Metal2 |
+| Gates | the poly of each transistor in the table cuts its Activ in two. The Activ just past the two sides of the gate must belong to different pieces of the Activ outside the poly. A poly that stops inside its Activ fails, whichever way it runs |
+
+A cut that touches the edge of its layer is inside it. The message gives the shape's name and the centre of its box in um, for example `Cont1 at (0.80, 1.20) um is not wholly inside Metal1`.
+
+The netlist check then extracts the source with klayout.db. Labels name the nets. Activ outside the gates, GatPoly, Cont, Metal1, Via1 and Metal2 connect as they do in the kit. Every piece of GatPoly over Activ is a MOS transistor, P type where pSD covers the Activ, and it takes the name of the settings entry whose gate point it holds. KLayout's netlist comparer then pairs the source with the `.SUBCKT` of the cell's name in the schematic. The following must agree:
+
+- the transistors, by type and by the nets on their gates and on their sources and drains
+- the labels, each on the schematic net of the same name, and every schematic pin on a labelled net
+- the transistor table of the settings and the schematic's devices, by name, type, W and L
+- each settings entry and the schematic device of its name, which must be the device the comparer pairs with that gate, unless the two have the same type and size
+
+A missing, unreadable or garbled schematic stops the run too, because the check cannot run without it. The schematic must use `M` cards with the models `sg13_lv_nmos` and `sg13_lv_pmos`, a positive `w` and `l`, and `m` and `ng` of 1. Any other card, a line that is not SPICE, or a `.SUBCKT` without its `.ENDS` is an error. Two labels on one net stop the run before the comparison, and so does a gate that KLayout cannot extract, such as a poly that stops inside an Activ of a gate that has no settings entry.
+
+The check leaves the following out:
+
+- Device sizes in the source are not compared, because the source is loose and the compactor sets W and L from the table.
+- Bulk terminals are not compared, because the cells are tapless and the source NWell floats. Both sides are read as three-terminal devices.
+- An unlabelled net that reaches no transistor, such as a loose piece of metal, is dropped.
+- Design rules are left to the compactor and the kit's DRC, and the compacted layout is compared again by the sign-off's LVS.
+
+A mismatch lists every device and net that differs, in the schematic's names. For a source whose inner net N1 touches the metal of Y, the run prints
+
+```
+retarget: sable8t_netlist_buf: the source does not match schematic tests/cases/netlist_buf.spice:
+  device MN1 is nmos with gate on Y and source/drain on VSS and Y in the source, nmos with gate on N1 and source/drain on VSS and Y in the schematic
+  device MP1 is pmos with gate on Y and source/drain on VDD and Y in the source, pmos with gate on N1 and source/drain on VDD and Y in the schematic
+  schematic net Y joining source/drain of MN1, source/drain of MP1 has no match in the source
+  source net Y, taken for schematic net N1, also joins source/drain of MN1, source/drain of MP1
+```
+
+"Taken for" names the schematic net that the comparer paired with a source net, and the rest of the line says which connections differ. An unlabelled source net is described by the transistors it joins.
 
 ## Passes
 
@@ -43,7 +84,7 @@ After the last pass, both graphs are built again on the final layout and every a
 | Exit status | Meaning |
 |---|---|
 | 0 | every cell was written |
-| 1 | an input is missing or garbled, such as an unknown CIF layer, an off-grid coordinate, a pin on row 1 or 7, or a rule missing from the kit's data |
+| 1 | an input is missing or garbled, such as an unknown CIF layer, an off-grid coordinate, a pin on row 1 or 7, a rule missing from the kit's data or a missing schematic, or the source fails a source check |
 | 2 | the constraints of a cell cannot all hold. The message lists the arcs of one positive cycle, for example a transistor too wide for the row |
 
 ## Report
