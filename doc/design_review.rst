@@ -197,3 +197,110 @@ cases that held. The issue gave no severities, so none are entered here.
      - Done. ``retarget/lef.py`` puts every Metal1, Via1 and Metal2 shape
        that is not a pin into OBS.
      - ``tests/test_lef.py`` checks the Via1 and Metal2 rectangles in OBS
+
+Cases from the first compactor review
+=====================================
+
+New source cells, drawn apart from the project and run through the first
+landed compactor, showed the cases below. They are DR-12 to DR-15 of "Design
+review of the architecture". The sources that showed them were not handed
+over, so each case has a source of the project's own in ``tests/cases/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - DR-12
+     - Wide metal off the rails. A strap whose free edge longest-path
+       placement pushes towards the left side becomes wider than M1.e's
+       0.3 um, and the compactor gave such a strap only M1.b from its
+       neighbours. The project's two-stage buffer
+       (``buffer_two_stage.cif``), built with the compactor before this fix,
+       has its output strap 0.73 um wide, 0.18 um from a 0.33 um VDD strap
+       over a run of 1.2 um. The kit's deck does not report that pair,
+       because it shields each wide part by its own metal edge and so misses
+       two wide shapes facing each other, but it would report the same strap
+       beside a narrow one.
+     - high
+     - Every maximal rectangle of a source polygon is held at most the width
+       condition across its thinner source axis (arc kind ``narrow``),
+       unless the shape is a rail or marked ``[[wide]]`` in the settings.
+       Edges of wide shapes keep M1.e or M2.e from every edge of their
+       layer in their shadow and a side margin of the rule less the layer's
+       margin. The final check measures M1.e and M2.e with KLayout, as the
+       deck does but unshielded, on the cell alone and beside copies of
+       itself. M1.f and M2.f cannot apply in a 3.36 um row. The tap's straps
+       went from 0.37 um to 0.30 um wide.
+     - ``tests/test_wide.py``: maximal rectangles and thin axes, the narrow
+       arcs, a strap held at 0.300 um (fits) and 0.305 um (positive cycle),
+       the final check at widths 0.300 and 0.305 um, runs 1.000 and
+       1.005 um in both orders, gaps 0.220 and 0.215 um, two wide shapes,
+       and beside itself; ``wide_strap.cif``, a strap marked wide beside a
+       long narrow strap, comes out 0.22 um from it, and the same source
+       unmarked stops on the narrow arc; ``buffer_two_stage.cif`` builds
+       with no wide part off the rails. The kit's main DRC deck, run on the
+       buffer, the wide strap and both Z straps of DR-13 as this landing
+       builds them, reported only LU.b, which a cell without its tap must
+       show. That run is not part of CI.
+   * - DR-13
+     - Zero-length edges. The first x pass can put the two vertical edges at
+       the ends of a horizontal edge at the same x. That edge then has no
+       extent, falls out of every width scan, drifts in the y pass and can
+       come back inverted, which closed a positive cycle on a legal Z
+       strap. With the project's Z strap and its mirror image
+       (``z_strap.cif``, ``z_strap_mirror.cif``) the compactor before this
+       fix wrote polygons with edges of zero length. It did not close a
+       cycle on them.
+     - high
+     - The order arcs between consecutive edges of one axis carry one grid
+       step (5 nm) instead of zero, so no edge loses its extent. A strap
+       that placement straightens keeps a 5 nm jog.
+     - ``tests/test_edge_extent.py`` builds both Z straps and checks that
+       every edge keeps at least 5 nm and its direction of travel; both
+       cases fail on the code before the fix. ``tests/test_width.py`` checks
+       the order arcs.
+   * - DR-14
+     - Source checks. A Cont with no Metal1 over it, and a gate poly that
+       stops inside its Activ so that the channel is bypassed, were both
+       written with exit status 0. A short to an unlabelled inner net was not
+       seen at all, because the compactor knew no nets.
+     - medium
+     - Before compaction every Cont must lie wholly inside Metal1 and wholly
+       inside Activ or GatPoly, every Via1 inside Metal1 and Metal2, and each
+       gate must cut its Activ into two pieces. The source is then extracted
+       with klayout.db and compared with the cell's schematic by KLayout's
+       netlist comparer, as three-terminal devices without sizes, and the
+       transistor table is compared with the schematic's devices. Each
+       breach stops the run with exit status 1 and names the shape, net or
+       device. ``doc/compactor.md`` says what the check leaves out.
+     - ``tests/test_layout.py`` (cuts at the limit and one lambda past it,
+       gates in both orientations), ``tests/test_netlist.py`` (a short from
+       an inner net to Y, an open gate contact, a wrong device type, a
+       missing device, swapped labels, settings entries on the wrong gates,
+       missing and garbled schematics) and ``tests/test_cli.py`` (exit
+       status and no GDS). All eight cut and gate cases were accepted by the
+       compactor before this fix.
+   * - DR-15
+     - The device-width budget in ``doc/row.md`` said 1.055 um for one NMOS
+       finger. A 0.95 um NMOS closed a positive cycle, because the gate's
+       Gat.c end cap and the poly's side margin sit below the Activ.
+     - medium
+     - The guide derives both budgets from the rule values: 0.89 um for
+       NMOS and 1.125 um for PMOS, whose end caps set no limit, so an
+       inverter's widths add to at most 2.015 um.
+     - ``tests/test_budget.py`` derives the budgets from the kit's rules and
+       the template, compares them with the guide, builds each device at
+       its budget and checks that 5 nm more closes the named cycle.
+   * - 5
+     - No test held the front relation where the path through the
+       neighbouring polygon sums exactly to the spacing arc.
+     - low
+     - No change was needed. The arc is removed at equality and kept 5 nm
+       short of it.
+     - ``tests/test_solve.py`` and ``test_front_relation_at_equality`` in
+       ``tests/test_spacing.py``

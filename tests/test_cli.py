@@ -145,3 +145,12 @@ def test_same_gds_geometry_twice(two_builds):
 def test_build_writes_report(two_builds):
     report = two_builds[0] / "report" / "sable8t_inv_1.json"
     assert '"width_nm": 1440' in report.read_text()
+
+
+# stop a strap that must be wide but is not marked so
+def test_unmarked_wide_strap_exit(tmp_path):
+    gds = stale(tmp_path, "sable8t_wide_strap_unmarked")
+    done = run(CASES / "wide_strap_unmarked.toml", tmp_path)
+    assert done.returncode == 2, done.stderr
+    assert "-300 nm  narrow M1.e" in done.stderr
+    assert not gds.exists()

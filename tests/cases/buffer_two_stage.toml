@@ -1,4 +1,5 @@
 cell = "sable8t_buffer_two_stage"
+schematic = "buffer_two_stage.spice"
 
 [[transistor]]
 name = "MN0"

@@ -1,4 +1,5 @@
 cell = "sable8t_wide_strap"
+schematic = "wide_strap.spice"
 
 [[wide]]
 at = [20, 30]

@@ -1,4 +1,5 @@
 cell = "sable8t_wide_strap_unmarked"
+schematic = "wide_strap_unmarked.spice"
 source = "wide_strap.cif"
 
 [pins.Y]

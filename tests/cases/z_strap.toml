@@ -1,4 +1,5 @@
 cell = "sable8t_z_strap"
+schematic = "z_strap.spice"
 
 [pins.Y]
 track = 2

@@ -1,4 +1,5 @@
 cell = "sable8t_z_strap_mirror"
+schematic = "z_strap_mirror.spice"
 
 [pins.Y]
 track = 0
