@@ -246,7 +246,7 @@ def _wide(cell, settings):
     for layer, (x, y) in settings.wide:
         hits = [p for p in cell.polygons if p.layer == layer and p.contains(x, y)]
         if len(hits) != 1:
-            raise RetargetError(f"{cell.name}: wide shape at ({x / 1000}, {y / 1000}) um is not inside one {layer} shape")
+            raise RetargetError(f"{cell.name}: wide shape at ({x / 1000:.2f}, {y / 1000:.2f}) um is not inside one {layer} shape")
         if hits[0].kind == "rail":
             raise RetargetError(f"{cell.name}: {hits[0].name} is a rail, which the row template makes wide already")
         hits[0].wide = True

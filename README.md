@@ -18,7 +18,7 @@ To retarget one cell by itself:
 .venv/bin/python -m retarget.cli source/inv_1.toml
 ```
 
-The command exits with status 1 on an input error and with status 2 when the constraints cannot all hold. It then prints the arcs of one positive cycle and leaves no GDS at the output path.
+Before it compacts, the command compares the source with the cell's schematic in `cells/` (see `doc/compactor.md`). It exits with status 1 on an input error or a source that does not match its schematic, and with status 2 when the constraints cannot all hold. It then prints the arcs of one positive cycle and leaves no GDS at the output path.
 
 ## Tests and sign-off
 
