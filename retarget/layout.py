@@ -58,6 +58,14 @@ def _region(polygon):
     return kdb.Region(kdb.Polygon([kdb.Point(x, y) for x, y in polygon.points()]))
 
 
+def region(polygons):
+    """The merged area of some polygons, in nm."""
+    merged = kdb.Region()
+    for polygon in polygons:
+        merged += _region(polygon)
+    return merged.merged()
+
+
 def _classify(cell, classes):
     """Give every polygon its layer and the classes it belongs to."""
     regions = {id(polygon): _region(polygon) for polygon in cell.polygons}
@@ -109,13 +117,10 @@ def _where(polygon):
 
 def _check_cuts(cell):
     """Hold every contact and via wholly inside the layers it joins."""
-    layers = {}
-    for polygon in cell.polygons:
-        layers.setdefault(polygon.layer, kdb.Region())
-        layers[polygon.layer] += _region(polygon)
+    layers = {layer: region(p for p in cell.polygons if p.layer == layer) for layer in ("Activ", "GatPoly", "Metal1", "Metal2")}
 
     def outside(cut, layer):
-        return not (_region(cut) - layers.get(layer, kdb.Region())).is_empty()
+        return not (_region(cut) - layers[layer]).is_empty()
 
     for cut in cell.polygons:
         if cut.layer == "Cont":
@@ -292,10 +297,7 @@ def _piece_at(pieces, x, y):
 
 def _transistors(cell, settings):
     # gather all poly, since any of it splits an Activ
-    poly_region = kdb.Region()
-    for polygon in cell.polygons:
-        if polygon.layer == "GatPoly":
-            poly_region += _region(polygon)
+    poly_region = region(p for p in cell.polygons if p.layer == "GatPoly")
     for entry in settings.transistors:
         x, y = entry.at
         poly = [p for p in cell.polygons if p.layer == "GatPoly" and p.contains(x, y)]

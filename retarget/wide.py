@@ -2,12 +2,7 @@
 
 import klayout.db as kdb
 
-
-def region(polygons):
-    merged = kdb.Region()
-    for polygon in polygons:
-        merged.insert(kdb.Polygon([kdb.Point(x, y) for x, y in polygon.points()]))
-    return merged.merged()
+from .layout import region
 
 
 def violations(metal, rule):

@@ -270,7 +270,7 @@ def test_buffer_output_strap_stays_narrow(tech, row, rule_table):
     cell, result, context = build("buffer_two_stage.toml", tech, row, rule_table)
     for polygon in cell.polygons:
         if polygon.layer == "Metal1" and polygon.kind != "rail":
-            assert wide.region([polygon]).sized(-150).sized(150).is_empty(), polygon.name
+            assert layout.region([polygon]).sized(-150).sized(150).is_empty(), polygon.name
     assert wide.check(cell, rules_of(rule_table), result.width) == []
 
 
