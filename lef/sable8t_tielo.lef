@@ -6,16 +6,18 @@ MACRO sable8t_tielo
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN sable8t_tielo 0 0 ;
-  SIZE 1.44 BY 3.36 ;
+  SIZE 0.96 BY 3.36 ;
   SYMMETRY X Y ;
   SITE sable8t_site ;
   PIN L_LO
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.2992 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.136 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.545 0.44 0.845 1.405 ;
+        RECT 0.2 0.565 0.5 0.895 ;
+        RECT 0.09 0.595 0.2 0.895 ;
+        RECT 0.09 0.895 0.345 1.405 ;
     END
   END L_LO
   PIN VDD
@@ -24,8 +26,8 @@ MACRO sable8t_tielo
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.545 1.585 0.845 3.14 ;
-        RECT 0 3.14 1.44 3.58 ;
+        RECT 0.2 2.24 0.5 3.14 ;
+        RECT 0 3.14 0.96 3.58 ;
     END
   END VDD
   PIN VSS
@@ -34,15 +36,15 @@ MACRO sable8t_tielo
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 1.44 0.22 ;
-        RECT 0.09 0.22 0.335 0.55 ;
+        RECT 0 -0.22 0.96 0.22 ;
+        RECT 0.2 0.22 0.5 0.385 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.09 0.73 0.34 0.89 ;
-      RECT 0.095 0.89 0.34 1.5 ;
-      RECT 0.095 1.5 0.335 2.06 ;
+      RECT 0.525 1.075 0.685 1.585 ;
+      RECT 0.2 1.585 0.685 1.745 ;
+      RECT 0.2 1.745 0.5 2.06 ;
   END
 END sable8t_tielo
 

@@ -60,6 +60,24 @@ def test_inv_1_three_sites(tech, row, rule_table):
     assert build(ROOT / "source" / "inv_1.toml", tech, row, rule_table).result.width == 1440
 
 
+# check the tie cells in two sites
+@pytest.mark.parametrize("name", ["tiehi", "tielo"])
+def test_tie_two_sites(name, tech, row, rule_table):
+    assert build(ROOT / "source" / f"{name}.toml", tech, row, rule_table).result.width == 960
+
+
+# widen each tie driver 5 nm past its two-site limit
+@pytest.mark.parametrize("name, driver_name", [("tiehi", "MP0"), ("tielo", "MN0")])
+def test_tie_driver_past_two_sites(name, driver_name, tech, row, rule_table):
+    rules, classes = rule_table
+    settings = settings_module.read(ROOT / "source" / f"{name}.toml", row)
+    driver = next(device for device in settings.transistors if device.name == driver_name)
+    assert driver.width == 400
+    driver.width = 405
+    cell = layout.build(source.read(settings.source, row.lambda_nm), settings, row, classes)
+    assert compact.compact(cell, compact.Context(rules, row, row.landing(tech))).width == 1440
+
+
 def test_edges_on_grid(built):
     for polygon in built.cell.polygons:
         for edge in polygon.edges:

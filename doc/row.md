@@ -39,6 +39,8 @@ A PMOS Activ must lie NW.c (0.31 um) inside the NWell bottom and pSD.i (0.30 um)
 
 When one gate runs from the NMOS up to the PMOS, as in an inverter, it has no end caps between the two devices, and the widths add to at most 0.89 + 1.125 = 2.015 um. Wider devices need more fingers. The budget test, `tests/test_budget.py`, derives both limits from the kit's rules and the template, and builds each device at its limit and 5 nm past it.
 
+A gate can also run along x, so that the width runs across the cell. The source and drain contacts then sit below and above the gate, and the cell width holds only the Activ and the two poly end caps. A gate along y needs at least 1.02 um for its two contacts, which rounds up to three sites, so two sites (0.96 um) need every gate along x. The poly passes the Activ by Gat.c (0.18 um) at both ends and keeps the GatPoly margin (0.09 um) from both sides, so the width is at most 0.96 - 2 x 0.27 = 0.42 um. A poly riser that joins two such gates runs beside both Activs, 0.07 um (Gat.d) away and 0.13 um wide, which leaves 0.40 um. The tie cells are drawn in this way, with a 0.40 um driver and a 0.30 um diode-connected device, the least width that holds a contact. At 0.405 um the driver no longer fits, and the cell grows to three sites.
+
 ## Pin tracks
 
 The Metal2 tracks run over the site centres at x = 0.24 + 0.48 k um, and the Metal1 tracks lie at y = 0.42 k um. The files `platform/sable8t_site.lef` and `platform/make_tracks.tcl` give the router the same grid. A pin names one Metal2 track and one Metal1 track, and its Metal1 must hold a Via1 landing box centred on their crossing. The box is V1.a (0.19 um) plus V1.c (0.01 um) on the two sides across, and plus V1.c1 (0.05 um) on the two ends, so 0.21 um across x by 0.29 um along y.
