@@ -60,6 +60,11 @@ def test_inv_1_three_sites(tech, row, rule_table):
     assert build(ROOT / "source" / "inv_1.toml", tech, row, rule_table).result.width == 1440
 
 
+# check einvn_1 in five sites
+def test_einvn_1_five_sites(tech, row, rule_table):
+    assert build(ROOT / "source" / "einvn_1.toml", tech, row, rule_table).result.width == 2400
+
+
 def test_edges_on_grid(built):
     for polygon in built.cell.polygons:
         for edge in polygon.edges:
