@@ -78,6 +78,11 @@ def test_tie_driver_past_two_sites(name, driver_name, tech, row, rule_table):
     assert compact.compact(cell, compact.Context(rules, row, row.landing(tech))).width == 1440
 
 
+# check einvn_1 in five sites
+def test_einvn_1_five_sites(tech, row, rule_table):
+    assert build(ROOT / "source" / "einvn_1.toml", tech, row, rule_table).result.width == 2400
+
+
 def test_edges_on_grid(built):
     for polygon in built.cell.polygons:
         for edge in polygon.edges:
