@@ -10,6 +10,7 @@ from . import GRID_NM, RetargetError
 
 KIT_NAME = "ihp-sg13g2"
 DRC_JSON = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+RULE_TABLE = "libs.tech/klayout/tech/drc/docs/extra_rules.md"
 PARASITICS = "libs.tech/parasitics/itf/sg13g2_typ.itf"
 SHEET_LAYERS = ("GatPoly", "Activ", "Metal1", "Metal2")
 
@@ -54,8 +55,9 @@ def area_length_nm(area_um2, width_nm):
 class Tech:
     """Rule values by kit rule name, layer numbers and sheet resistances."""
 
-    def __init__(self, rules, layers, sheet_mohm):
+    def __init__(self, rules, layers, sheet_mohm, table=None):
         self._rules = rules
+        self._table = table or {}
         self.layers = layers
         self.sheet_mohm = sheet_mohm
 
@@ -65,9 +67,18 @@ class Tech:
 
     def raw(self, name):
         key = self.key(name)
-        if key not in self._rules:
-            raise RetargetError(f"rule {name} (key {key}) is missing from the kit's DRC data")
-        return self._rules[key]
+        if key in self._rules:
+            return self._rules[key]
+
+        # Some rules of the maximal deck, such as M2.c1, have no key in the DRC data.
+        # Take their value from the kit's rule table instead of writing it into the project.
+        if name in self._table:
+            text = self._table[name]
+            try:
+                return float(text)
+            except ValueError:
+                raise RetargetError(f"rule {name}: value '{text}' in the kit's DRC rule table is not a number") from None
+        raise RetargetError(f"rule {name} (key {key}) is missing from the kit's DRC data and its rule table")
 
     def length(self, name):
         """A length rule in integer nm."""
@@ -95,6 +106,26 @@ def read_rules(path):
     if not isinstance(rules, dict):
         raise RetargetError(f"{path}: no drc_rules table")
     return rules
+
+
+def read_rule_table(path):
+    """Values by rule name from a Markdown table of the kit's DRC documents, as text."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise RetargetError(f"cannot read kit DRC rule table {path}: {error}") from error
+    table = {}
+    for line in text.splitlines():
+        cells = [cell.strip() for cell in line.strip().split("|")]
+        if len(cells) != 5 or cells[0] or cells[4]:
+            continue
+        name, value = cells[1], cells[3]
+        if name == "Rule" or set(name) <= {"-"}:
+            continue
+        table[name] = value
+    if not table:
+        raise RetargetError(f"{path}: no rule rows")
+    return table
 
 
 def read_layers(path):
@@ -153,6 +184,7 @@ def layer_table_path():
 def load(kit=KIT_NAME, pdk_root=None, layers_path=None):
     root = kit_root(kit, pdk_root)
     rules = read_rules(root / DRC_JSON)
+    table = read_rule_table(root / RULE_TABLE)
     layers = read_layers(layers_path or layer_table_path())
     sheet = read_sheet_resistance(root / PARASITICS)
-    return Tech(rules, layers, sheet)
+    return Tech(rules, layers, sheet, table)

@@ -2,6 +2,7 @@
 
 import pytest
 
+from retarget import RetargetError, compact, layout, settings as settings_module, source
 from retarget.constraints import overlap
 from retarget.geometry import box, from_points
 from retarget.graph import Graph
@@ -101,3 +102,48 @@ def test_apart_shapes_get_no_arc(make_cell, make_context):
     graph = Graph("x", cell.edges("x"))
     overlap.generate(cell, graph, make_context([Rule("enclose", "Activ", "Cont", "Cnt.c", 70)]))
     assert graph.count() == 0
+
+
+def metal2_end_caps(cell):
+    """The Metal2 end cap over each Via1 on the axis the jumper runs along, by via name."""
+    caps = {}
+    metal = [polygon for polygon in cell.polygons if polygon.layer == "Metal2"]
+    for via in (polygon for polygon in cell.polygons if polygon.layer == "Via1"):
+        x0, y0, x1, y1 = via.bbox()
+        for wire in metal:
+            left, bottom, right, top = wire.bbox()
+            if left <= x0 and x1 <= right and bottom <= y0 and y1 <= top:
+                caps[via.name] = min(x0 - left, right - x1) if via.run["Metal2"] == "x" else min(y0 - bottom, top - y1)
+    return caps
+
+
+@pytest.fixture(scope="module")
+def jumper(cases, tech, row, rule_table):
+    """The via_end case compacted with the project's rules."""
+    rules, classes = rule_table
+    settings = settings_module.read(cases / "via_end.toml", row)
+    cell = layout.build(source.read(settings.source, row.lambda_nm), settings, row, classes)
+    context = compact.Context(rules, row, row.landing(tech))
+    compact.compact(cell, context)
+    return cell, context
+
+
+# hold M2.c1 at the jumper's ends
+def test_metal2_end_cap_over_via(jumper):
+    cell, _ = jumper
+    caps = metal2_end_caps(cell)
+    assert len(caps) == 2
+    assert min(caps.values()) == 50
+
+
+# catch an end cap 5 nm short on the final layout
+def test_metal2_end_cap_short(jumper):
+    cell, context = jumper
+    wire = next(polygon for polygon in cell.polygons if polygon.layer == "Metal2")
+    end = max(wire.axis_edges("x"), key=lambda edge: edge.pos)
+    end.pos -= 5
+    try:
+        with pytest.raises(RetargetError, match="M2.c1"):
+            compact.verify(cell, context)
+    finally:
+        end.pos += 5

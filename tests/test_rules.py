@@ -93,3 +93,12 @@ def test_rules_for_equal_values(make_context, order):
     second = Rule("space", "pcont", "Cont", "Cnt.x", 180)
     context = make_context([first, second][::order])
     assert rules_for(context, "space", {"Cont", "pcont"}, {"Cont"}).value == 180
+
+
+# hold the Metal2 end cap over Via1 from the kit's rule table
+def test_project_table_metal2_end_cap(rule_table):
+    rules, _ = rule_table
+    found = [rule for rule in rules if rule.name == "M2.c1"]
+    assert [(rule.kind, rule.first, rule.second, rule.value, rule.qualifier) for rule in found] == [
+        ("enclose", "Metal2", "Via1", 50, "ends")
+    ]

@@ -141,3 +141,51 @@ def test_short_layer_table_fails(cases):
 def test_sheet_resistance_garbled_file_fails(cases):
     with pytest.raises(RetargetError, match="no sheet resistance for GatPoly, Activ, Metal1, Metal2"):
         tech_module.read_sheet_resistance(cases / "layers_short.yaml")
+
+
+# fall back to the kit's rule table for a rule without a key
+def test_kit_rule_only_in_table(tech):
+    assert tech.length("M2.c1") == 50
+    assert tech.length("Mn.c") == 5
+
+
+@pytest.fixture(scope="module")
+def tabled(cases):
+    """The small DRC JSON with a small rule table behind it."""
+    rules = tech_module.read_rules(cases / "drc_rules_small.json")
+    return Tech(rules, {}, {}, tech_module.read_rule_table(cases / "drc_table_small.md"))
+
+
+def test_table_rows(cases):
+    table = tech_module.read_rule_table(cases / "drc_table_small.md")
+    assert table == {"Len.a": "0.09", "Len.c1": "0.05", "Dash.g": "-", "Word.b": "0.0x5"}
+
+
+def test_table_value(tabled):
+    assert tabled.length("Len.c1") == 50
+
+
+# prefer the DRC data where both hold a rule
+def test_data_before_table(tabled):
+    assert tabled.length("Len.a") == 70
+    assert tabled.length("Len.b") == 180
+
+
+@pytest.mark.parametrize("name, message", [
+    ("Dash.g", r"rule Dash\.g: value '-' in the kit's DRC rule table is not a number"),
+    ("Word.b", r"rule Word\.b: value '0\.0x5'"),
+    ("Gone.a", r"rule Gone\.a \(key Gone_a\) is missing from the kit's DRC data and its rule table"),
+])
+def test_table_bad_value(tabled, name, message):
+    with pytest.raises(RetargetError, match=message):
+        tabled.length(name)
+
+
+def test_table_without_rows(cases):
+    with pytest.raises(RetargetError, match="no rule rows"):
+        tech_module.read_rule_table(cases / "drc_table_empty.md")
+
+
+def test_table_missing_file(cases):
+    with pytest.raises(RetargetError, match="cannot read kit DRC rule table"):
+        tech_module.read_rule_table(cases / "drc_table_none.md")

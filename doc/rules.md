@@ -1,8 +1,8 @@
 # Rule table
 
-The compactor takes every design rule from `rules/sg13g2.rules`. Each line names two edges and a kit rule. The reader (`retarget/rules.py`) looks the value up by the rule's name in the kit's DRC data, so the table itself holds no numbers. Rule `M1.b` is read from key `M1_b`. The kit keys its Metal2 rules as `Mn_*`, so the table names them `Mn.a`, `Mn.b` and so on. Lengths are converted once to integer nanometres and must lie on the 5 nm grid, and area rules stay in square micrometres.
+The compactor takes every design rule from `rules/sg13g2.rules`. Each line names two edges and a kit rule. The reader (`retarget/rules.py`) looks the value up by the rule's name in the kit's DRC data, so the table itself holds no numbers. Rule `M1.b` is read from key `M1_b`. The kit keys its Metal2 rules as `Mn_*`, so the table names them `Mn.a`, `Mn.b` and so on. A few rules of the kit's maximal deck, such as the Metal2 end cap `M2.c1`, have no key in the DRC data. The reader then takes the value from the row of the same name in the kit's extra rule table (`libs.tech/klayout/tech/drc/docs/extra_rules.md`), and a key in the DRC data always comes first. Lengths are converted once to integer nanometres and must lie on the 5 nm grid, and area rules stay in square micrometres.
 
-The reader stops with the file's line number on an unknown layer or class, an unknown qualifier or a line that pairs an inside edge with an outside edge. It stops with the rule's name when the kit's data has no such key, when the value is not a number, or when a length is off the grid.
+The reader stops with the file's line number on an unknown layer or class, an unknown qualifier or a line that pairs an inside edge with an outside edge. It stops with the rule's name when neither the kit's data nor its rule table holds the rule, when the value is not a number (a `-` in the rule table, for example), or when a length is off the grid.
 
 ## Edges and kinds of rule
 
@@ -49,7 +49,7 @@ Some kit rules depend on a shape the compactor does not build, such as the gate 
 | pSD.i | pSD enclosure of a PFET gate, 0.30 um | 0.30 um of pSD around the whole P+ Activ in NWell, not only around the gate. This is stricter than the kit and also covers pSD.c (0.18 um). |
 | pSD.j | pSD space to an NFET gate, 0.30 um | 0.30 um from pSD to the whole N+ Activ in the substrate, not only to the gate. This is stricter than the kit and also covers pSD.d (0.18 um). |
 | M1.e, M2.e | 0.22 um (Metal1) or 0.24 um (Metal2) between lines when one of them is wider than 0.3 um (0.39 um) and they run side by side for more than 1.0 um | Every edge of a wide shape keeps the larger space from each edge of its layer that faces it, whatever the run length. Every other shape is held under the width condition. See "Wide metal" below. |
-| M1.c1, V1.c1 | 0.05 um Metal1 end cap over a contact or a Via1 | The end cap applies across the ends of the wire as the source draws it. The cell reader measures the metal through the cut's centre along x and along y and takes the longer extent as the axis along which the metal runs. The end cap applies on that axis only, or on both axes when the two extents are equal. The other sides get M1.c (0) or V1.c (0.01 um). |
+| M1.c1, V1.c1, M2.c1 | 0.05 um Metal1 end cap over a contact or a Via1, 0.05 um Metal2 end cap over a Via1 | The end cap applies across the ends of the wire as the source draws it. The cell reader measures the metal through the cut's centre along x and along y and takes the longer extent as the axis along which the metal runs. The end cap applies on that axis only, or on both axes when the two extents are equal. The other sides get M1.c (0), V1.c (0.01 um) or M2.c (0.005 um). |
 | Act.d, Gat.e, M1.d, M2.d, pSD.k | minimum area | The area becomes a minimum length on the axis of the current pass. The length is the area divided by the polygon's extent across that axis as it stands at that pass, rounded up to the 5 nm grid. A polygon that is not a rectangle is measured by its bounding box, and gets no area arc when it already has at least twice the rule's area. |
 
 Compaction alternates x and y passes, and the last pass is a y pass, so the length set in the last x pass rests on the heights of the pass before. After the last pass the compactor builds both graphs again on the final layout and checks every arc, so an area length that no longer holds stops the run. The bounding box overstates the area of an L-shaped polygon, and only the kit's DRC checks the true area of such a shape.
@@ -170,7 +170,7 @@ The table covers the kit's front-end rules and the Metal1, Via1 and Metal2 rules
 | M2.a | 0.20 | Metal2 width | `Metal2 Metal2 Mn.a` |
 | M2.b | 0.21 | Metal2 space or notch | `-Metal2 -Metal2 Mn.b` |
 | M2.c | 0.005 | Metal2 enclosure of Via1 | `Metal2 Via1 Mn.c` |
-| M2.c1 | 0.05 | Metal2 end cap over Via1 | kit's DRC. The kit's DRC rule tables list M2.c1, but the kit's DRC data has no key for it, so the table cannot name it. |
+| M2.c1 | 0.05 | Metal2 end cap over Via1 | `Metal2 Via1 M2.c1 ends`, approximated as above. The value comes from the kit's rule table, because the kit's DRC data has no key for it. |
 | M2.d | 0.144 um2 | Metal2 area | `Metal2 Metal2 Mn.d area`, approximated as above |
 | M2.e | 0.24 | space next to Metal2 wider than 0.39 um over a run longer than 1.0 um | `-Metal2 -Metal2 Mn.e wide`, approximated as above and checked exactly on the final layout |
 | M2.f | 0.6 | space next to Metal2 wider than 10 um over a run longer than 10 um | cannot apply, for the same reason as M1.f |

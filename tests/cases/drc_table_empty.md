@@ -1,0 +1,3 @@
+# Made-up rule document
+
+This document has no rule table.
