@@ -60,6 +60,13 @@ def test_inv_1_three_sites(tech, row, rule_table):
     assert build(ROOT / "source" / "inv_1.toml", tech, row, rule_table).result.width == 1440
 
 
+# keep mux2_1 in nine sites, one under its area goal
+def test_mux2_1_nine_sites(tech, row, rule_table):
+    built = build(ROOT / "source" / "mux2_1.toml", tech, row, rule_table)
+    assert built.result.width == 4320
+    assert built.after["x"][0] == 4290
+
+
 def test_edges_on_grid(built):
     for polygon in built.cell.polygons:
         for edge in polygon.edges:
