@@ -173,9 +173,11 @@ cases that held. The issue gave no severities, so none are entered here.
    * - 2
      - The five further mission cells (inv_4, buf_2, mux2_2, mux4_1 and
        ebufn_2) are not in the locked cell list.
-     - Open. They are listed in ``signoff/sable8t.toml`` with their ports and
-       area goals, and they stand as rows in ``signoff/pending`` until they
-       are built.
+     - Open. Each stands as a ``mission:cells`` row in ``signoff/pending``
+       until it is drawn, and its area goal is noted in
+       ``signoff/sable8t.toml``. A cell goes into the configuration with its
+       layout, because a listed cell with no layout keeps ``drc`` open, and
+       then no planted fault can turn a ``drc`` item from pass to fail.
      - sign-off, once each cell is built
    * - 3
      - Balancing wire resistance cannot match the enable edges of a
