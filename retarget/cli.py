@@ -37,7 +37,7 @@ def run_cell(path, args, tech, row, rule_list, classes):
     drawn = source.read(settings.source, row.lambda_nm)
     cell = layout.build(drawn, settings, row, classes)
     netlist.check(drawn, settings)
-    context = Context(rule_list, row, row.landing(tech))
+    context = Context(rule_list, row, row.landing(tech), sheet=tech.sheet_mohm)
     result = compact(cell, context, args.rounds)
     write.write(cell, result, tech, row, gds)
     directions = {pin.name: pin.direction for pin in settings.pins.values()}

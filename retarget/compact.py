@@ -2,9 +2,14 @@
 
 from dataclasses import dataclass, field
 
-from . import RetargetError, constraints, wide
+from . import GRID_NM, RetargetError, constraints, wide
+from .constraints.width import slab_pairs, slabs
 from .graph import SINK, SOURCE, Graph
-from .solve import check, longest_path
+from .solve import DETERMINISTIC_LIMIT, Wire, check, longest_path, minimise_wires, wire_cost
+
+# wire costs are kept in micro-ohm
+MICRO_PER_OHM = 1_000_000
+MICRO_PER_MILLI = 1000
 
 
 @dataclass
@@ -13,6 +18,9 @@ class Context:
     row: object
     landing: tuple
     width: int = None
+    sheet: dict = None
+    workers: int = 1
+    limit: float = DETERMINISTIC_LIMIT
 
 
 @dataclass
@@ -26,6 +34,9 @@ class PassRecord:
     minimum: int
     diagonal: int
     moved: int
+    wires: int = 0
+    cost_before_ohm: float = 0.0
+    cost_after_ohm: float = 0.0
 
 
 @dataclass
@@ -50,13 +61,65 @@ def build_graph(cell, axis, context):
     return graph
 
 
+def wire_arcs(cell, axis, sheet):
+    """One wire per width pair that the scanline finds on a layer with a sheet resistance.
+
+    The wire runs along axis between the pair, and its width is the span the two edges share
+    across it. Its cost is the sheet resistance over that width, in micro-ohm per nm of length.
+    """
+    wires = []
+    for polygon in cell.polygons:
+        resistance = sheet.get(polygon.layer)
+        if resistance is None:
+            continue
+        for low, high in slab_pairs(polygon, axis):
+            first, second = low.span(), high.span()
+            shared = min(first[1], second[1]) - max(first[0], second[0])
+            if shared <= 0:
+                raise RetargetError(f"{polygon.name}: {low.name} and {high.name} share no span")
+
+            # round half up, in integers
+            cost = (2 * resistance * MICRO_PER_MILLI + shared) // (2 * shared)
+            wires.append(Wire(low.node, high.node, cost, f"{low.name} {high.name}"))
+    return wires
+
+
+def hold_large_areas(cell, axis, context, graph, least):
+    """Keep each polygon that the area arcs pass over at twice its area rule or more.
+
+    The width generator gives no area arc to a polygon of twice its rule, since one longest-path
+    pass cannot halve it. The wire-length stage can, so each slab run of such a polygon keeps the
+    share of its least-position length that twice the rule needs.
+    """
+    for polygon in cell.polygons:
+        rules = [rule for rule in context.rules if rule.kind == "area" and rule.first in polygon.classes]
+        if not rules:
+            continue
+        need = 2 * round(max(rule.area_um2 for rule in rules) * 1e6)
+        if polygon.is_box() or polygon.area() < need:
+            continue
+        runs = []
+        area = 0
+        for start, end, found in slabs(polygon, axis):
+            for low, high in found:
+                run = least[high.node] - least[low.node]
+                area += (end - start) * run
+                runs.append((low, high, run))
+        for low, high, run in runs:
+            share = -(-run * need // area)
+            floor = min(run, -(-share // GRID_NM) * GRID_NM)
+            graph.add(low, high, floor, "area", "area floor")
+
+
 def solve_axis(cell, axis, context):
-    """Solve one pass: least size first, then the size the row fixes."""
+    """Solve one pass: least size first, then the size the row fixes, then the least wire cost."""
+    if not context.sheet:
+        raise RetargetError(f"{cell.name}: no sheet resistances for the wire-length stage")
     graph = build_graph(cell, axis, context)
-    before = graph.count()
+    arcs_before = graph.count()
     front = graph.trim_front()
     triangles = graph.trim_triangles()
-    after = graph.count()
+    arcs_after = graph.count()
     diagonal = graph.count("diag")
     position = longest_path(graph)
     minimum = position[SINK]
@@ -69,13 +132,21 @@ def solve_axis(cell, axis, context):
 
     # fix the cell size (TECHMIG 2.6.2); a cell taller than the row closes a positive cycle here
     graph.equal(SOURCE, SINK, size, "user", "cell size")
-    position = longest_path(graph)
+    least = longest_path(graph)
+
+    # move edges within their slack to cut the wire cost (TECHMIG 3.3)
+    hold_large_areas(cell, axis, context, graph, least)
+    wires = wire_arcs(cell, axis, context.sheet)
+    position = minimise_wires(graph, wires, least, context.workers, context.limit)
+    before, after = wire_cost(wires, least), wire_cost(wires, position)
     moved = 0
     for edge in graph.edges:
         if edge.pos != position[edge.node]:
             moved += 1
             edge.pos = position[edge.node]
-    return graph, PassRecord(0, axis, before, front, triangles, after, minimum, diagonal, moved), size
+    record = PassRecord(0, axis, arcs_before, front, triangles, arcs_after, minimum, diagonal, moved,
+                        len(wires), round(before / MICRO_PER_OHM, 3), round(after / MICRO_PER_OHM, 3))
+    return graph, record, size
 
 
 def compact(cell, context, rounds=3):

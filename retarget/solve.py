@@ -1,6 +1,8 @@
-"""Longest path and its LP cross-check (TECHMIG 3.2)."""
+"""Longest path, its LP cross-check and the wire-length stage (TECHMIG 3.2, 3.3)."""
 
-from . import RetargetError
+from dataclasses import dataclass
+
+from . import GRID_NM, RetargetError
 from .graph import SINK, SOURCE
 
 
@@ -79,3 +81,113 @@ def lp_minimum(graph):
     if status != pywraplp.Solver.OPTIMAL:
         raise RetargetError(f"GLOP did not find an optimum for the {graph.axis} graph (status {status})")
     return solver.Objective().Value()
+
+
+# wire-length stage (TECHMIG 3.3)
+SEED = 1
+DETERMINISTIC_LIMIT = 30.0
+
+
+@dataclass
+class Wire:
+    """A wire arc: low and high nodes, and its cost per nm of length."""
+
+    low: int
+    high: int
+    cost: int
+    name: str = ""
+
+
+def wire_cost(wires, position):
+    return sum(wire.cost * (position[wire.high] - position[wire.low]) for wire in wires)
+
+
+def latest_path(graph, size):
+    """Greatest positions, from the longest path of each node to T; None where T is out of reach."""
+    count = len(graph)
+    distance = [None] * count
+    distance[SINK] = 0
+    arcs = graph.arc_list()
+    for _ in range(count):
+        changed = False
+        for arc in arcs:
+            if distance[arc.head] is None:
+                continue
+            value = distance[arc.head] + arc.weight
+            if distance[arc.tail] is None or value > distance[arc.tail]:
+                distance[arc.tail] = value
+                changed = True
+        if not changed:
+            break
+    return [None if value is None else size - value for value in distance]
+
+
+def minimise_wires(graph, wires, least, workers=1, limit=DETERMINISTIC_LIMIT):
+    """Positions of least wire cost under every arc, then of least position sum at that cost.
+
+    least holds the longest-path positions with the cell size fixed.
+    """
+    from ortools.sat.python import cp_model
+
+    arcs = graph.arc_list()
+    for arc in arcs:
+        if arc.weight % GRID_NM:
+            raise RetargetError(f"{graph.axis} arc {graph.names[arc.tail]} -> {graph.names[arc.head]} of {arc.weight} nm is off the {GRID_NM} nm grid")
+
+    # bound each node between its least and greatest position
+    size = least[SINK]
+    greatest = latest_path(graph, size)
+    spare = size + sum(max(arc.weight, 0) for arc in arcs)
+    model = cp_model.CpModel()
+    nodes = []
+    for node, name in enumerate(graph.names):
+        high = greatest[node] if greatest[node] is not None else least[node] + spare
+        nodes.append(model.new_int_var(least[node] // GRID_NM, high // GRID_NM, name))
+    model.add(nodes[SOURCE] == 0)
+    for arc in arcs:
+        model.add(nodes[arc.head] - nodes[arc.tail] >= arc.weight // GRID_NM)
+
+    # gather the cost of each node, per grid step
+    weight = {}
+    for wire in wires:
+        weight[wire.high] = weight.get(wire.high, 0) + wire.cost * GRID_NM
+        weight[wire.low] = weight.get(wire.low, 0) - wire.cost * GRID_NM
+    used = sorted(node for node in weight if weight[node])
+    cost = cp_model.LinearExpr.weighted_sum([nodes[node] for node in used], [weight[node] for node in used])
+    for node, variable in enumerate(nodes):
+        model.add_hint(variable, least[node] // GRID_NM)
+    model.minimize(cost)
+    solver = _solver(workers, limit)
+    _expect_optimal(solver, solver.solve(model), graph, "wire cost")
+    best = [solver.value(variable) for variable in nodes]
+
+    # break ties by the least sum of positions at the same cost
+    model.add(cost == sum(weight[node] * best[node] for node in used))
+    model.clear_hints()
+    for variable, value in zip(nodes, best):
+        model.add_hint(variable, value)
+    model.clear_objective()
+    model.minimize(sum(nodes))
+    _expect_optimal(solver, solver.solve(model), graph, "position sum")
+    return [solver.value(variable) * GRID_NM for variable in nodes]
+
+
+def _solver(workers, limit):
+    from ortools.sat.python import cp_model
+
+    # Limit deterministic time, never wall time, so the result cannot depend on the machine.
+    solver = cp_model.CpSolver()
+    solver.parameters.num_workers = workers
+    solver.parameters.random_seed = SEED
+    solver.parameters.max_deterministic_time = limit
+    return solver
+
+
+def _expect_optimal(solver, status, graph, objective):
+    from ortools.sat.python import cp_model
+
+    if status != cp_model.OPTIMAL:
+        raise RetargetError(
+            f"CP-SAT ended the {graph.axis} wire-length stage ({objective}) with status {solver.status_name(status)}, "
+            f"after {solver.deterministic_time:.3f} deterministic s"
+        )

@@ -10,8 +10,13 @@ from . import GRID_NM, RetargetError
 
 KIT_NAME = "ihp-sg13g2"
 DRC_JSON = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+MAGIC_EXTRACT = "libs.tech/magic/ihp-sg13g2-extract.tech"
 PARASITICS = "libs.tech/parasitics/itf/sg13g2_typ.itf"
-SHEET_LAYERS = ("GatPoly", "Activ", "Metal1", "Metal2")
+
+# sheet resistances: metals from Magic's typical corner, salicided GatPoly and Activ from the ITF
+MAGIC_METALS = {"Metal1": "(allm1)/metal1", "Metal2": "(allm2)/metal2"}
+ITF_LAYERS = ("GatPoly", "Activ")
+SHEET_LAYERS = ITF_LAYERS + tuple(MAGIC_METALS)
 
 # layers the compactor draws; names as in ihp-gdsfactory's layers.yaml
 LAYER_NAMES = (
@@ -122,18 +127,57 @@ def read_layers(path):
     return layers
 
 
-def read_sheet_resistance(path):
-    """Sheet resistances in mohm/sq from the RPSQ of each conductor in the kit's ITF file."""
+def _read_text(path, what):
     try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise RetargetError(f"cannot read {path}: {error}") from error
-    pattern = re.compile(r"^\s*CONDUCTOR\s+(\w+)\s*\{[^}]*\bRPSQ\s*=\s*([0-9.]+)", re.M)
-    sheet = {name: round(float(value) * 1000) for name, value in pattern.findall(text)}
-    missing = [name for name in SHEET_LAYERS if name not in sheet]
+        return Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise RetargetError(f"cannot read {what} {path}: {error}") from error
+
+
+def read_sheet_resistance(path, layers=ITF_LAYERS):
+    """Sheet resistances in mohm/sq from the RPSQ of each conductor in the kit's ITF file."""
+    text = _read_text(path, "the kit's ITF file")
+    sheet = {}
+    for name, body in re.findall(r"^\s*CONDUCTOR\s+(\w+)\s*\{([^}]*)\}", text, re.M):
+        if name not in layers:
+            continue
+        values = re.findall(r"\bRPSQ\s*=\s*([^\s}]*)", body)
+        if len(values) != 1:
+            raise RetargetError(f"{path}: conductor {name} has {len(values)} RPSQ values")
+        sheet[name] = _milliohm(values[0], f"{path}: RPSQ of {name}", 1000)
+    missing = [name for name in layers if name not in sheet]
     if missing:
         raise RetargetError(f"{path}: no sheet resistance for {', '.join(missing)}")
     return sheet
+
+
+def read_magic_metals(path):
+    """Metal sheet resistances in mohm/sq from the typical corner of Magic's extraction tech."""
+    text = _read_text(path, "Magic's extraction tech")
+
+    # The first block serves the typical corner; the high and low corners follow as other variants.
+    block = re.search(r"^\s*variants\s+\(\),\(lvs\)\s*$(.*?)(?=^\s*variants\b|\Z)", text, re.M | re.S)
+    if block is None:
+        raise RetargetError(f"{path}: no 'variants (),(lvs)' block for the typical corner")
+    sheet = {}
+    for layer, name in MAGIC_METALS.items():
+        values = re.findall(rf"^\s*resist\s+{re.escape(name)}\s+(\S+)\s*$", block.group(1), re.M)
+        if len(values) != 1:
+            raise RetargetError(f"{path}: {len(values)} 'resist {name}' lines for {layer} in the typical corner, not one")
+        sheet[layer] = _milliohm(values[0], f"{path}: resist {name}", 1)
+    return sheet
+
+
+def _milliohm(text, where, scale):
+    """A positive sheet resistance in whole mohm/sq, given in units of 1 / scale ohm/sq."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise RetargetError(f"{where}: {text!r} is not a number") from None
+    milliohm = value * scale
+    if not math.isfinite(value) or milliohm < 1 or abs(milliohm - round(milliohm)) > 1e-6:
+        raise RetargetError(f"{where}: {text!r} is not a positive whole number of mohm/sq")
+    return round(milliohm)
 
 
 def layer_table_path():
@@ -154,5 +198,6 @@ def load(kit=KIT_NAME, pdk_root=None, layers_path=None):
     root = kit_root(kit, pdk_root)
     rules = read_rules(root / DRC_JSON)
     layers = read_layers(layers_path or layer_table_path())
-    sheet = read_sheet_resistance(root / PARASITICS)
+    sheet = read_magic_metals(root / MAGIC_EXTRACT)
+    sheet.update(read_sheet_resistance(root / PARASITICS))
     return Tech(rules, layers, sheet)

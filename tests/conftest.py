@@ -42,7 +42,7 @@ def make_context(tech, row):
     """A compaction context with the real row and the given rules."""
 
     def make(rule_list):
-        return compact.Context(list(rule_list), row, row.landing(tech))
+        return compact.Context(list(rule_list), row, row.landing(tech), sheet=tech.sheet_mohm)
 
     return make
 

@@ -112,7 +112,7 @@ def test_case_set_at_budget(kind, tech, row):
 def test_device_at_budget_builds(kind, tech, row, rule_table):
     rules, classes = rule_table
     cell = build(CASES / f"budget_{kind}.toml", row, classes)
-    context = compact.Context(rules, row, row.landing(tech))
+    context = compact.Context(rules, row, row.landing(tech), sheet=tech.sheet_mohm)
     result = compact.compact(cell, context)
     print(f"{kind} at budget: {result.width} x {result.height} nm, Activ {activ_span(cell)}")
     assert result.height == row.height
@@ -125,7 +125,7 @@ def test_device_past_budget_refused(kind, tech, row, rule_table):
     rules, classes = rule_table
     name = "MN0" if kind == "nmos" else "MP0"
     cell = build(CASES / f"budget_{kind}.toml", row, classes, {name: budget(kind, tech, row) + 5})
-    context = compact.Context(rules, row, row.landing(tech))
+    context = compact.Context(rules, row, row.landing(tech), sheet=tech.sheet_mohm)
     with pytest.raises(PositiveCycle) as caught:
         compact.compact(cell, context)
     print(f"{kind} past budget: {caught.value}")
@@ -139,7 +139,7 @@ def test_inverter_at_both_budgets(tech, row, rule_table):
     rules, classes = rule_table
     widths = {"MN0": budget("nmos", tech, row), "MP0": budget("pmos", tech, row)}
     cell = build(ROOT / "source" / "inv_1.toml", row, classes, widths)
-    result = compact.compact(cell, compact.Context(rules, row, row.landing(tech)))
+    result = compact.compact(cell, compact.Context(rules, row, row.landing(tech), sheet=tech.sheet_mohm))
     print(f"inv_1 at {widths}: {result.width} x {result.height} nm")
     for device in cell.transistors:
         low, high = device.width_edges

@@ -25,7 +25,7 @@ def build(path, tech, row, rule_table):
     rules, classes = rule_table
     settings = settings_module.read(path, row)
     cell = layout.build(source.read(settings.source, row.lambda_nm), settings, row, classes)
-    context = compact.Context(rules, row, row.landing(tech))
+    context = compact.Context(rules, row, row.landing(tech), sheet=tech.sheet_mohm)
     before = {axis: minimum(compact.build_graph(cell, axis, context)) for axis in "xy"}
     result = compact.compact(cell, context)
     after = {axis: minimum(compact.build_graph(cell, axis, context)) for axis in "xy"}

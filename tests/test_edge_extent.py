@@ -26,7 +26,7 @@ def test_z_strap_keeps_its_edges(name, tech, row, rule_table):
     settings = settings_module.read(CASES / name, row)
     cell = layout.build(source.read(settings.source, row.lambda_nm), settings, row, classes)
     drawn = {polygon.name: directions(polygon) for polygon in cell.polygons}
-    compact.compact(cell, compact.Context(rules, row, row.landing(tech)))
+    compact.compact(cell, compact.Context(rules, row, row.landing(tech), sheet=tech.sheet_mohm))
     for polygon in cell.polygons:
         for edge in polygon.edges:
             low, high = edge.span()

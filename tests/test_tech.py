@@ -38,9 +38,11 @@ def test_kit_layer_numbers(tech):
         tech.layer("Metal9drawing")
 
 
-# compare the ITF values with two other kit files
+# compare the sheet resistances with the other kit files
 def test_kit_sheet_resistance(tech):
     kit = tech_module.kit_root()
+    itf = tech_module.read_sheet_resistance(kit / tech_module.PARASITICS, ("Metal1", "Metal2"))
+    assert itf == {"Metal1": 110, "Metal2": 88}
     magic = (kit / "libs.tech/magic/ihp-sg13g2-extract.tech").read_text()
     metal1 = re.search(r"resist \(allm1\)/metal1\s+(\d+)", magic)
     metal2 = re.search(r"resist \(allm2\)/metal2\s+(\d+)", magic)
@@ -139,5 +141,5 @@ def test_short_layer_table_fails(cases):
 
 
 def test_sheet_resistance_garbled_file_fails(cases):
-    with pytest.raises(RetargetError, match="no sheet resistance for GatPoly, Activ, Metal1, Metal2"):
+    with pytest.raises(RetargetError, match="no sheet resistance for GatPoly, Activ"):
         tech_module.read_sheet_resistance(cases / "layers_short.yaml")

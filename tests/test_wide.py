@@ -38,7 +38,7 @@ def build(name, tech, row, rule_table):
     rules, classes = rule_table
     settings = settings_module.read(CASES / name, row)
     cell = layout.build(source.read(settings.source, row.lambda_nm), settings, row, classes)
-    context = compact.Context(rules, row, row.landing(tech))
+    context = compact.Context(rules, row, row.landing(tech), sheet=tech.sheet_mohm)
     return cell, compact.compact(cell, context), context
 
 

@@ -6,10 +6,10 @@ at = [20, 30]
 
 [pins.Y]
 track = 0
-row = 5
+row = 6
 direction = "OUTPUT"
 
 [pins.B]
 track = 1
-row = 5
+row = 2
 direction = "INPUT"

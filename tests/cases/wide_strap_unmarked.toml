@@ -4,10 +4,10 @@ source = "wide_strap.cif"
 
 [pins.Y]
 track = 0
-row = 5
+row = 6
 direction = "OUTPUT"
 
 [pins.B]
 track = 1
-row = 5
+row = 2
 direction = "INPUT"
