@@ -141,6 +141,8 @@ def read_sheet_resistance(path, layers=ITF_LAYERS):
     for name, body in re.findall(r"^\s*CONDUCTOR\s+(\w+)\s*\{([^}]*)\}", text, re.M):
         if name not in layers:
             continue
+        if name in sheet:
+            raise RetargetError(f"{path}: conductor {name} is given twice")
         values = re.findall(r"\bRPSQ\s*=\s*([^\s}]*)", body)
         if len(values) != 1:
             raise RetargetError(f"{path}: conductor {name} has {len(values)} RPSQ values")

@@ -224,6 +224,7 @@ def test_magic_typical_corner_only(cases):
 @pytest.mark.parametrize("name, message", [
     ("magic_garbled.tech", r"resist \(allm2\)/metal2: '9O' is not a number"),
     ("magic_no_metal2.tech", r"0 'resist \(allm2\)/metal2' lines for Metal2 in the typical corner"),
+    ("magic_two_metal1.tech", r"2 'resist \(allm1\)/metal1' lines for Metal1 in the typical corner"),
     ("itf_no_poly.itf", "no 'variants"),
     ("missing.tech", "cannot read Magic's extraction tech"),
 ])
@@ -235,6 +236,7 @@ def test_magic_bad_input_fails(cases, name, message):
 @pytest.mark.parametrize("name, message", [
     ("itf_garbled_rpsq.itf", "RPSQ of GatPoly: '7,0' is not a number"),
     ("itf_zero_activ.itf", "RPSQ of Activ: '0' is not a positive whole number of mohm/sq"),
+    ("itf_two_activ.itf", "conductor Activ is given twice"),
     ("itf_no_poly.itf", "no sheet resistance for GatPoly"),
     ("missing.itf", "cannot read the kit's ITF file"),
 ])
