@@ -84,14 +84,17 @@ Findings of the design review
        equal-cost layouts on 2 and 8 cores, and a 5 nm move fails
        ``rebuilt``.
      - high
-     - The wire-length stage, not built yet, is to run CP-SAT with one
-       worker, a fixed seed, a limit in deterministic time and a second
-       objective that breaks ties. The compactor now solves only by longest
-       path, so a test with 1 and 8 workers does not apply yet.
-     - ``tests/test_rebuild_lef.py`` builds inv_1 and the tap twice and
-       compares the LEF text. The 1- and 8-worker test comes with the
-       wire-length stage.
-     - later
+     - The wire-length stage runs CP-SAT with one worker, seed 1 and a
+       limit of 30 s of deterministic time, and stops on any status but
+       OPTIMAL. A second solve holds the cost at its optimum and minimises
+       the sum of all positions. Every constraint is a difference of two
+       positions, so exactly one layout of least cost has that least sum.
+     - ``tests/test_wirelength.py`` builds inv_1 with one and with eight
+       workers and compares the two GDS files, checks that equal costs
+       take the least positions, and that a deterministic limit of zero
+       stops the run. ``tests/test_rebuild_lef.py`` builds inv_1 and the
+       tap twice and compares the LEF text.
+     - done
    * - DR-7
      - Characterisation does not fit CI. Searching the slowest side state at
        every table point makes mux4_1 alone about 53 core-minutes, some
@@ -304,3 +307,51 @@ over, so each case has a source of the project's own in ``tests/cases/``.
        short of it.
      - ``tests/test_solve.py`` and ``test_front_relation_at_equality`` in
        ``tests/test_spacing.py``
+
+Cases found while building the wire-length stage
+================================================
+
+The wire-length stage (section 3.3 of "TECHMIG: A Layout Tool for Technology
+Migration") moves edges within their slack after longest-path placement.
+Running it on the project's cases showed the cases below, which longest-path
+placement alone never reached.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - WL-1
+     - Area under M1.d after the wire-length stage. The width generator
+       gives no area arc to a polygon of twice its area rule or more,
+       because a longest-path pass cannot halve it. The stage shortened
+       the output strap of ``z_strap.cif`` to 0.062 um2 in the first y
+       pass, and the next x pass closed a positive cycle through the area
+       arc and the strap's narrow arc.
+     - high
+     - Before the stage, each slab run of such a polygon is held to the
+       share of its least-position length that twice the rule needs, so it
+       keeps twice its rule through the pass. The arcs are differences of
+       two positions, so the tie-break stays unique.
+     - ``tests/test_edge_extent.py`` builds both Z straps, which closed the
+       cycle before the fix; ``tests/test_wirelength.py`` checks the floors
+       of an L-shaped strap on paper and an L at exactly twice the rule and
+       5 nm under it.
+   * - WL-2
+     - ``wide_strap.cif`` no longer tested M1.e as the kit measures it. Its
+       two straps hung free of any device, so the stage pulled each one to
+       its pin and their side-by-side run fell under the rule's 1.0 um.
+       The 0.22 um gap still held.
+     - low
+     - The narrow strap now reaches N+ Activ below the NWell and has its
+       pin on row 6, and the wide strap reaches P+ Activ in the NWell and
+       has its pin on row 2, so the row fixes a run of 1.18 um. The
+       unmarked copy of the case takes the same pins.
+     - ``test_wide_strap_keeps_wide_space`` in ``tests/test_wide.py``,
+       unchanged: gap 0.22 um, the strap wider than 0.3 um, the run over
+       1.0 um. The kit's main DRC deck, run on the case as this landing
+       builds it, reported only LU.b.

@@ -65,7 +65,7 @@ retarget: sable8t_netlist_buf: the source does not match schematic tests/cases/n
 
 ## Passes
 
-Each layer is merged into maximal polygons, and every polygon edge becomes a node of the horizontal or the vertical constraint graph. A pass builds the graph of its axis from the rule table and the row template, removes implied arcs, and places every edge at its least position by longest path from the left or bottom side. The x pass then rounds the width up to whole sites and fixes it, and the y pass fixes the row height. A round is an x pass and a y pass. The compactor runs three rounds and stops early when a round moves no edge.
+Each layer is merged into maximal polygons, and every polygon edge becomes a node of the horizontal or the vertical constraint graph. A pass builds the graph of its axis from the rule table and the row template, removes implied arcs, and places every edge at its least position by longest path from the left or bottom side. The x pass then rounds the width up to whole sites and fixes it, and the y pass fixes the row height. Longest path runs again with the size fixed, and the wire-length stage then moves edges within their slack (see "Wire length" below). A round is an x pass and a y pass. The compactor runs three rounds and stops early when a round moves no edge.
 
 | Arc kind | Source of the arc | Thesis section |
 |---|---|---|
@@ -81,21 +81,41 @@ A diagonal pair gets an arc only when the two edges lie closer across the pass's
 
 After the last pass, both graphs are built again on the final layout and every arc and every area rule is checked before the GDS is written. The wide-metal rules are then measured as the kit's deck measures them (see the rule guide, "Wide metal"). The output is written under a temporary name and renamed into place, and a run that stops removes the cell's old GDS and LEF first.
 
+## Wire length
+
+Longest-path placement packs every edge towards the left or bottom side, which leaves poly and Activ longer than they need to be. After the cell size is fixed, each pass moves edges within their slack so as to lower the wire cost of the pass, after section 3.3 of the thesis:
+
+    cost = sum over wire arcs of R_sheet / w * (x_high - x_low)
+
+A wire arc is a pair of edges of one GatPoly, Activ, Metal1 or Metal2 polygon that the width scanline pairs across material (section 2.2.1). The pair counts whether or not its `width` arc survives trimming or is outweighed by a stronger arc between the same edges, so trimming never changes the cost. The arc's length is the distance between the two edges along the pass's axis. Its width w is the span that the two edges share across the axis, which does not move during the pass. A strap that runs across the axis therefore costs R_sheet times its width over its length, and the stage keeps such straps narrow. Contacts, vias, pSD, NWell and the pin landing boxes carry no cost. R_sheet / w is kept in whole micro-ohm per nm, rounded half up, and the sheet resistances are listed in the rule guide ("Sheet resistances").
+
+Every arc of the pass's graph, the fixed size among them, stays a constraint. The stage runs OR-Tools CP-SAT on one integer variable per edge in 5 nm steps, bounded by the longest paths from S and to T. It solves twice. The first solve minimises the cost. The second holds the cost at that optimum and minimises the sum of all positions. Every constraint is a difference of two positions, so the layouts of least cost are closed under taking the smaller of two positions edge by edge. Exactly one of them has the least position sum, and the result cannot depend on the search.
+
+| CP-SAT parameter | Value |
+|---|---|
+| workers | 1 (tests set `Context.workers`; the command has no option for it) |
+| random seed | 1 |
+| limit | 30 s of deterministic time per solve, never wall time |
+
+A status other than OPTIMAL, such as a limit reached or an infeasible or unknown result, stops the run with exit status 1 and names the pass and the status. `tests/test_wirelength.py` builds inv_1 with one and with eight workers and compares the two GDS files shape by shape.
+
+The width generator gives an area arc only to boxes and to polygons under twice their area rule, because one longest-path pass cannot halve a polygon. The stage can. On the Z strap of `tests/cases/z_strap.cif` it squeezed the output strap to 0.062 um2 in the first y pass, under M1.d, and the next x pass closed a positive cycle. So, before the stage, each slab run of a polygon at or over twice its area rule is held to at least the fraction 2A / A0 of its length at the least positions (rounded up to 5 nm), where A is the rule and A0 the polygon's area at those positions. Such a polygon keeps twice its rule or more through the pass, and these arcs are differences too.
+
 ## Errors
 
 | Exit status | Meaning |
 |---|---|
 | 0 | every cell was written |
-| 1 | an input is missing or garbled, such as an unknown CIF layer, an off-grid coordinate, a pin on row 1 or 7, a rule missing from the kit's data or a missing schematic, or the source fails a source check |
+| 1 | an input is missing or garbled, such as an unknown CIF layer, an off-grid coordinate, a pin on row 1 or 7, a rule missing from the kit's data, a missing or garbled sheet resistance or a missing schematic, or the source fails a source check. CP-SAT ending the wire-length stage without a proven optimum also gives status 1 |
 | 2 | the constraints of a cell cannot all hold. The message lists the arcs of one positive cycle, for example a transistor too wide for the row |
 
 ## Report
 
-The report holds the cell size and one record per pass: the arcs before and after removal, how many each removal step took, the least size of the axis before the row fixes it, the number of diagonal arcs and the number of edges moved. For inv_1, built by `make cells` on the landing that added this page, the first round reads as follows.
+The report holds the cell size and one record per pass: the arcs before and after removal, how many each removal step took, the least size of the axis before the row fixes it, the number of diagonal arcs, the number of edges moved, the number of wire arcs and the wire cost before and after the stage. The cost before is that of the longest-path positions with the size fixed, and the cost after is that of the written positions, as in Table 4.1 of the thesis. For inv_1, built with `python -m retarget.cli source/inv_1.toml` on the `wirelength` branch at the commit that added the wire-length stage, the first round reads as follows.
 
-| Pass | Arcs before | Front | Triangle | Arcs after | Least size (nm) | Diagonal | Edges moved |
-|---|---|---|---|---|---|---|---|
-| x | 159 | 3 | 29 | 127 | 1020 | 0 | 41 |
-| y | 191 | 9 | 51 | 131 | 3170 | 6 | 44 |
+| Pass | Arcs before | Front | Triangle | Arcs after | Least size (nm) | Diagonal | Edges moved | Wire arcs | Cost before (ohm) | Cost after (ohm) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| x | 163 | 3 | 28 | 132 | 1020 | 0 | 41 | 11 | 8.084 | 7.313 |
+| y | 195 | 9 | 55 | 131 | 3170 | 4 | 44 | 12 | 174.281 | 165.664 |
 
-The second round moves no edge. The least width of 1.02 um rounds up to three sites, so inv_1 is 1.44 um wide.
+The second round moves no edge. Its x pass starts from 15.543 ohm and ends at 13.998 ohm, higher than the first, because the y pass has made the horizontal wires narrower. The y cost is mostly the gate poly, which runs 0.13 um wide across the row. The least width of 1.02 um rounds up to three sites, so inv_1 is 1.44 um wide.

@@ -191,14 +191,13 @@ The table covers the kit's front-end rules and the Metal1, Via1 and Metal2 rules
 
 ## Sheet resistances
 
-The kit data also gives the sheet resistance of each wiring layer, for the wire-length stage of the thesis (section 3.3), which is not built yet. The reader (`retarget/tech.py`) takes the RPSQ of each conductor in the kit's ITF file, `libs.tech/parasitics/itf/sg13g2_typ.itf`, and stops when one of GatPoly, Activ, Metal1 or Metal2 is missing.
+The wire-length stage (see the compactor guide, "Wire length") weights each wire by the sheet resistance of its layer. `retarget/tech.py` reads the metals from the typical corner of Magic's extraction tech, the first `variants (),(lvs)` block of `libs.tech/magic/ihp-sg13g2-extract.tech`, and salicided GatPoly and Activ from the RPSQ of their conductors in the kit's ITF file, `libs.tech/parasitics/itf/sg13g2_typ.itf`.
 
-| Layer | Sheet resistance (mohm/sq) | Agrees with |
-|---|---|---|
-| GatPoly | 7000 | `rsh_rsil` of the typical corner in the kit's resistor models |
-| Activ | 1000 | no second kit file |
-| Metal1 | 110 | Magic's extraction tech |
-| Metal2 | 88 | Magic's extraction tech |
+| Layer | Sheet resistance (mohm/sq) | Read from | Agrees with |
+|---|---|---|---|
+| GatPoly | 7000 | ITF | Rsil, salicided n+ gate poly, in the SG13G2 Process Specification (section 2.7), and `rsh_rsil` of the typical corner in the kit's resistor models |
+| Activ | 1000 | ITF | no second kit file |
+| Metal1 | 110 | Magic | the ITF, and RSMET1 in the Process Specification (section 2.13) |
+| Metal2 | 88 | Magic | the ITF, and RSMET2 in the Process Specification (section 2.13) |
 
-`tests/test_tech.py` compares these values with the other kit files.
-
+Salicided Activ is a gap in the kit's data. The Process Specification gives only unsalicided nSD and pSD Activ (67 and 79 ohm/sq), so the ITF's 1 ohm/sq is the only figure for salicided Activ, and no second file confirms it. A missing file, a layer without a value, two values for one layer, or a value that is not a positive whole number of mohm/sq (such as `9O` or `7,0`) stops the run with exit status 1. `tests/test_tech.py` and `tests/test_wirelength.py` compare the values with the other kit files and feed the readers missing and garbled files.
