@@ -16,7 +16,7 @@ MACRO sable8t_inv_1
       ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.09 0.78 0.37 1.41 ;
+        RECT 0.135 1.115 0.435 1.51 ;
     END
   END A
   PIN Y
@@ -25,7 +25,7 @@ MACRO sable8t_inv_1
     ANTENNADIFFAREA 0.6324 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.55 0.44 0.845 2.4 ;
+        RECT 0.615 0.54 0.845 2.4 ;
     END
   END Y
   PIN VDD
@@ -34,7 +34,7 @@ MACRO sable8t_inv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.09 1.59 0.335 3.14 ;
+        RECT 0.175 2.28 0.335 3.14 ;
         RECT 0 3.14 1.44 3.58 ;
     END
   END VDD
@@ -45,7 +45,7 @@ MACRO sable8t_inv_1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 1.44 0.22 ;
-        RECT 0.09 0.22 0.335 0.6 ;
+        RECT 0.175 0.22 0.335 0.7 ;
     END
   END VSS
 END sable8t_inv_1

@@ -15,7 +15,7 @@ MACRO sable8t_tap
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.16 0.69 0.46 3.14 ;
+        RECT 0.3 2.85 0.46 3.14 ;
         RECT 0 3.14 0.96 3.58 ;
     END
   END VDD
@@ -26,7 +26,7 @@ MACRO sable8t_tap
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 0.96 0.22 ;
-        RECT 0.16 0.22 0.46 0.51 ;
+        RECT 0.3 0.22 0.46 0.51 ;
     END
   END VSS
 END sable8t_tap
