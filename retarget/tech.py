@@ -16,7 +16,6 @@ PARASITICS = "libs.tech/parasitics/itf/sg13g2_typ.itf"
 # sheet resistances: metals from Magic's typical corner, salicided GatPoly and Activ from the ITF
 MAGIC_METALS = {"Metal1": "(allm1)/metal1", "Metal2": "(allm2)/metal2"}
 ITF_LAYERS = ("GatPoly", "Activ")
-SHEET_LAYERS = ITF_LAYERS + tuple(MAGIC_METALS)
 
 # layers the compactor draws; names as in ihp-gdsfactory's layers.yaml
 LAYER_NAMES = (
@@ -171,7 +170,7 @@ def read_magic_metals(path):
 
 
 def _milliohm(text, where, scale):
-    """A positive sheet resistance in whole mohm/sq, given in units of 1 / scale ohm/sq."""
+    """A positive sheet resistance in whole mohm/sq, from text in units of scale mohm/sq."""
     try:
         value = float(text)
     except ValueError:

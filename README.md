@@ -1,6 +1,6 @@
 # sable-retarget
 
-sable-retarget migrates standard cells into IHP SG13G2 by layout compaction, in the manner of the thesis "TECHMIG: A Layout Tool for Technology Migration" (IIT Kanpur, 1998). You draw a cell once, loosely, on a lambda grid in CIF. The `retarget` command reads the source, builds a horizontal and a vertical constraint graph from the kit's rule values, solves them by longest path and writes a legal layout that keeps the source topology. It builds the library sable8t on an 8-track row of 3.36 um.
+sable-retarget migrates standard cells into IHP SG13G2 by layout compaction, in the manner of the thesis "TECHMIG: A Layout Tool for Technology Migration" (IIT Kanpur, 1998). You draw a cell once, loosely, on a lambda grid in CIF. The `retarget` command reads the source, builds a horizontal and a vertical constraint graph from the kit's rule values, solves them by longest path, moves edges within their slack to shorten poly and Activ at the expense of metal, and writes a legal layout that keeps the source topology. It builds the library sable8t on an 8-track row of 3.36 um.
 
 ## Set-up and build
 
