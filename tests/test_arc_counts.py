@@ -35,7 +35,7 @@ def graphs(cases, tech, row, rule_table):
     rules, classes = rule_table
     settings = settings_module.read(cases / "three_straps.toml", row)
     cell = layout.build(source.read(settings.source, row.lambda_nm), settings, row, classes)
-    context = compact.Context(rules, row, row.landing(tech))
+    context = compact.Context(rules, row, row.landing(tech), sheet=tech.sheet_mohm)
     return {axis: compact.build_graph(cell, axis, context) for axis in "xy"}
 
 
@@ -59,7 +59,7 @@ def test_report_counts(cases, tech, row, rule_table):
     rules, classes = rule_table
     settings = settings_module.read(cases / "three_straps.toml", row)
     cell = layout.build(source.read(settings.source, row.lambda_nm), settings, row, classes)
-    context = compact.Context(rules, row, row.landing(tech))
+    context = compact.Context(rules, row, row.landing(tech), sheet=tech.sheet_mohm)
     result = compact.compact(cell, context, rounds=1)
 
     # check the first round's records against the counts read above

@@ -75,7 +75,7 @@ def test_tie_driver_past_two_sites(name, driver_name, tech, row, rule_table):
     assert driver.width == 400
     driver.width = 405
     cell = layout.build(source.read(settings.source, row.lambda_nm), settings, row, classes)
-    assert compact.compact(cell, compact.Context(rules, row, row.landing(tech))).width == 1440
+    assert compact.compact(cell, compact.Context(rules, row, row.landing(tech), sheet=tech.sheet_mohm)).width == 1440
 
 
 # check einvn_1 in five sites

@@ -123,7 +123,7 @@ def jumper(cases, tech, row, rule_table):
     rules, classes = rule_table
     settings = settings_module.read(cases / "via_end.toml", row)
     cell = layout.build(source.read(settings.source, row.lambda_nm), settings, row, classes)
-    context = compact.Context(rules, row, row.landing(tech))
+    context = compact.Context(rules, row, row.landing(tech), sheet=tech.sheet_mohm)
     compact.compact(cell, context)
     return cell, context
 

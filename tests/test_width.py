@@ -133,6 +133,34 @@ def test_box_points():
 ])
 def test_widest_slab_either_side(make_cell, points, thickness):
     polygon = make_cell(("Metal1", points)).polygons[0]
-    low, high, found = width.widest_slab(polygon, "x")
+    low, high, found, rest = width.widest_slab(polygon, "x")
     assert found == thickness
+    assert rest == 300 - thickness
     assert (low.pos, high.pos) == (0, 300)
+
+
+# credit the other runs of a Z strap at M1.a, so the thick run asks only the rest of M1.d
+def test_area_counts_other_runs(make_cell, make_context):
+    rules = [Rule("width", "Metal1", "Metal1", "M1.a", 160), Rule("area", "Metal1", "Metal1", "M1.d", 0, 0.09, "area")]
+    points = [(135, 1535), (345, 1535), (345, 1800), (500, 1800), (500, 2060), (340, 2060), (340, 1850), (135, 1850)]
+    cell = make_cell(("Metal1", points))
+    graph = width_graph(cell, "x", make_context(rules))
+
+    # slabs 265, 50 and 210 nm thick: (90000 - 260 x 160) / 265 = 182.6 nm, up to 185 on the grid
+    area = [arc for arc in graph.arc_list() if arc.kind == "area"]
+    assert [arc.weight for arc in area] == [185]
+    assert 265 * 185 + 260 * 160 >= 90000
+    assert 265 * 180 + 260 * 160 < 90000
+
+
+# drop the area arc where the other runs at M1.a already hold M1.d
+def test_area_held_by_other_runs(make_cell, make_context):
+    rules = [Rule("width", "Metal1", "Metal1", "M1.a", 160), Rule("area", "Metal1", "Metal1", "M1.d", 0, 0.09, "area")]
+    points = [(0, 0), (160, 0), (160, 300), (260, 300), (260, 500), (360, 500), (360, 700), (460, 700), (460, 900),
+              (300, 900), (300, 700), (200, 700), (200, 500), (100, 500), (100, 300), (0, 300)]
+    cell = make_cell(("Metal1", points))
+
+    # a staircase of 0.144 um2, under twice M1.d, whose three thinner runs hold 600 x 160 nm2
+    assert cell.polygons[0].area() == 144000
+    graph = width_graph(cell, "x", make_context(rules))
+    assert [arc for arc in graph.arc_list() if arc.kind == "area"] == []

@@ -249,7 +249,7 @@ def test_itf_bad_input_fails(cases, name, message):
 def test_command_without_magic_tech_exits(tmp_path):
     kit = tech_module.kit_root()
     copy = tmp_path / "pdk" / tech_module.KIT_NAME
-    for name in (tech_module.DRC_JSON, tech_module.PARASITICS):
+    for name in (tech_module.DRC_JSON, tech_module.RULE_TABLE, tech_module.PARASITICS):
         (copy / name).parent.mkdir(parents=True, exist_ok=True)
         (copy / name).symlink_to(kit / name)
     command = [sys.executable, "-m", "retarget.cli", str(ROOT / "source" / "inv_1.toml"), "--out", str(tmp_path / "gds"),

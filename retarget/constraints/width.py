@@ -61,21 +61,29 @@ def generate(cell, graph, context):
             continue
         if not polygon.is_box() and polygon.area() >= 2 * area.area_um2 * 1e6:
             continue
-        low, high, thickness = widest_slab(polygon, axis)
-        need = area_length_nm(area.area_um2, max(thickness, 1))
+        low, high, thickness, rest = widest_slab(polygon, axis)
+        least = rule.value if rule is not None else 0
+        missing = round(area.area_um2 * 1e6) - rest * least
+        if missing <= 0:
+            continue
+        need = area_length_nm(missing / 1e6, max(thickness, 1))
         graph.add(low, high, need, "area", area.name)
 
 
 def widest_slab(polygon, axis):
-    """The material run along axis in the thickest slab across it.
+    """The material run along axis in the thickest slab across it, and the thickness of every other run.
 
-    Holding that one run to area / thickness is enough for the whole polygon's area.
+    Every other run keeps at least the width rule, so the thickest run need only make up
+    the rest of the area. Counting the other runs at nothing once asked a Z-shaped strap
+    for more run than its width condition allowed, a positive cycle.
     """
     best = None
+    total = 0
     for start, end, found in slabs(polygon, axis):
         for low, high in found:
+            total += end - start
             key = (end - start, high.pos - low.pos)
             if best is None or key > best[0]:
                 best = (key, low, high)
     (thickness, _), low, high = best
-    return low, high, thickness
+    return low, high, thickness, total - thickness
