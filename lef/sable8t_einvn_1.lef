@@ -16,7 +16,7 @@ MACRO sable8t_einvn_1
       ANTENNAGATEAREA 0.221 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.005 1.07 1.305 1.405 ;
+        RECT 1.095 1.075 1.365 1.41 ;
     END
   END A
   PIN TE_B
@@ -26,17 +26,17 @@ MACRO sable8t_einvn_1
       ANTENNAGATEAREA 0.2678 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.525 1.07 0.825 1.825 ;
-        RECT 0.825 1.585 1.575 1.825 ;
+        RECT 0.565 1.485 0.825 1.825 ;
+        RECT 0.825 1.605 1.68 1.825 ;
     END
   END TE_B
   PIN Z
     DIRECTION OUTPUT TRISTATE ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 1.1815 LAYER Metal1 ;
+    ANTENNADIFFAREA 1.037 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.965 0.44 2.265 2.52 ;
+        RECT 1.98 0.695 2.265 2.525 ;
     END
   END Z
   PIN VDD
@@ -45,7 +45,7 @@ MACRO sable8t_einvn_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.545 2.005 0.845 3.14 ;
+        RECT 0.785 2.625 0.945 3.14 ;
         RECT 0 3.14 2.4 3.58 ;
     END
   END VDD
@@ -56,14 +56,15 @@ MACRO sable8t_einvn_1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 2.4 0.22 ;
-        RECT 0.575 0.22 0.875 0.55 ;
+        RECT 0.815 0.22 0.975 0.555 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.09 0.44 0.335 2.54 ;
-      RECT 0.335 0.73 1.485 0.89 ;
-      RECT 1.485 0.73 1.695 1.32 ;
+      RECT 0.225 0.635 0.435 0.895 ;
+      RECT 0.435 0.735 1.64 0.895 ;
+      RECT 1.64 0.735 1.8 1.325 ;
+      RECT 0.225 0.895 0.385 2.545 ;
   END
 END sable8t_einvn_1
 

@@ -15,9 +15,9 @@ MACRO sable8t_tiehi
     ANTENNADIFFAREA 0.136 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.09 1.395 0.2 1.825 ;
-        RECT 0.2 1.395 0.345 2.06 ;
-        RECT 0.345 1.525 0.5 2.06 ;
+        RECT 0.135 1.535 0.345 1.8 ;
+        RECT 0.135 1.8 0.34 1.96 ;
+        RECT 0.34 1.8 0.5 2.06 ;
     END
   END L_HI
   PIN VDD
@@ -26,7 +26,7 @@ MACRO sable8t_tiehi
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.2 2.24 0.5 3.14 ;
+        RECT 0.34 2.31 0.5 3.14 ;
         RECT 0 3.14 0.96 3.58 ;
     END
   END VDD
@@ -37,13 +37,13 @@ MACRO sable8t_tiehi
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 0.96 0.22 ;
-        RECT 0.2 0.22 0.5 0.385 ;
+        RECT 0.44 0.22 0.6 0.525 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.2 0.565 0.5 0.915 ;
-      RECT 0.2 0.915 0.505 1.215 ;
+      RECT 0.44 0.775 0.6 1.355 ;
+      RECT 0.6 1.095 0.85 1.355 ;
   END
 END sable8t_tiehi
 

@@ -15,9 +15,9 @@ MACRO sable8t_tielo
     ANTENNADIFFAREA 0.136 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.2 0.565 0.5 0.895 ;
-        RECT 0.09 0.595 0.2 0.895 ;
-        RECT 0.09 0.895 0.345 1.405 ;
+        RECT 0.24 0.88 0.5 1.14 ;
+        RECT 0.135 0.9 0.24 1.14 ;
+        RECT 0.135 1.14 0.355 1.54 ;
     END
   END L_LO
   PIN VDD
@@ -26,7 +26,7 @@ MACRO sable8t_tielo
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.2 2.24 0.5 3.14 ;
+        RECT 0.44 2.31 0.6 3.14 ;
         RECT 0 3.14 0.96 3.58 ;
     END
   END VDD
@@ -37,14 +37,14 @@ MACRO sable8t_tielo
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 0.96 0.22 ;
-        RECT 0.2 0.22 0.5 0.385 ;
+        RECT 0.34 0.22 0.5 0.63 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.525 1.075 0.685 1.585 ;
-      RECT 0.2 1.585 0.685 1.745 ;
-      RECT 0.2 1.745 0.5 2.06 ;
+      RECT 0.64 1.32 0.8 1.72 ;
+      RECT 0.41 1.72 0.8 1.88 ;
+      RECT 0.41 1.88 0.65 2.13 ;
   END
 END sable8t_tielo
 

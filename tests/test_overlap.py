@@ -147,3 +147,22 @@ def test_metal2_end_cap_short(jumper):
             compact.verify(cell, context)
     finally:
         end.pos += 5
+
+
+# hold a wall that a later pass brings up to the cut
+def test_wall_found_in_later_pass(make_cell, make_context):
+    metal = [(0, 0), (2000, 0), (2000, 400), (1200, 400), (1200, 1000), (0, 1000)]
+    cell = make_cell(("Metal1", metal), ("Cont", (200, 100, 360, 260)))
+    cell.polygons[1].run = {"Metal1": "x"}
+    context = make_context([Rule("enclose", "Metal1", "Cont", "M1.c1", 50, qualifier="ends")])
+    overlap.generate(cell, Graph("x", cell.edges("x")), context)
+
+    # bring the inner corner down and left to the contact, as the passes did in einvn_1
+    edges = cell.polygons[0].edges
+    next(edge for edge in edges if edge.axis == "y" and edge.pos == 400).pos = 280
+    next(edge for edge in edges if edge.axis == "x" and edge.pos == 1200).pos = 380
+    graph = Graph("x", cell.edges("x"))
+    overlap.generate(cell, graph, context)
+    at = {edge.node: edge for edge in graph.edges}
+    caps = sorted((at[arc.tail].pos, at[arc.head].pos, arc.weight) for arc in graph.arc_list())
+    assert caps == [(0, 200, 50), (360, 380, 50), (360, 2000, 50)]

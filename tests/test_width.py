@@ -164,3 +164,41 @@ def test_area_held_by_other_runs(make_cell, make_context):
     assert cell.polygons[0].area() == 144000
     graph = width_graph(cell, "x", make_context(rules))
     assert [arc for arc in graph.arc_list() if arc.kind == "area"] == []
+
+
+def z_strap(overlap_y):
+    """Two Metal1 arms whose inner corners face each other, overlap_y apart across y."""
+    return [(135, 1535), (345, 1535), (345, 1800), (500, 1800), (500, 1800 + overlap_y + 210), (340, 1800 + overlap_y + 210),
+            (340, 1800 + overlap_y), (135, 1800 + overlap_y)]
+
+
+# hold a Z strap's neck, where the kit measures the width corner to corner
+@pytest.mark.parametrize("overlap_y, arcs", [(50, [(340, 345, 160)]), (155, [(340, 345, 160)]), (160, [])])
+def test_neck_width(make_cell, make_context, overlap_y, arcs):
+    cell = make_cell(("Metal1", z_strap(overlap_y)))
+    graph = width_graph(cell, "x", make_context([Rule("width", "Metal1", "Metal1", "M1.a", 160)]))
+    necks = [item for item in arc_positions(graph, "width") if item[:2] == (340, 345)]
+    assert necks == arcs
+
+
+# leave a notch to the spacing rules
+def test_notch_is_no_neck(make_cell, make_context):
+    u_shape = [(0, 0), (600, 0), (600, 500), (440, 500), (440, 160), (160, 160), (160, 500), (0, 500)]
+    cell = make_cell(("Metal1", u_shape))
+    polygon = cell.polygons[0]
+    assert list(width.necks(polygon, "x", 160)) == []
+    assert list(width.necks(polygon, "y", 160)) == []
+
+
+# compact a Z strap to a neck of at least M1.a
+def test_neck_held_in_compaction(make_cell, make_context):
+    rules = [Rule("width", "Metal1", "Metal1", "M1.a", 160)]
+    cell = make_cell(("Metal1", z_strap(50)))
+    graph = width_graph(cell, "x", make_context(rules))
+    for edge in graph.edges:
+        graph.add(SOURCE, edge, 0, "user")
+        graph.add(edge, SINK, 0, "user")
+    position = longest_path(graph)
+    left = next(edge for edge in cell.polygons[0].axis_edges("x") if edge.pos == 340)
+    right = next(edge for edge in cell.polygons[0].axis_edges("x") if edge.pos == 345)
+    assert position[right.node] - position[left.node] >= 160

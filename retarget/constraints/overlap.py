@@ -50,10 +50,18 @@ def _applies(rule, inner, outer, axis):
 
 
 def remembered(cell, outer, inner, axis, value):
-    """Enclosure arcs found on the source and kept, because compaction can make edges coincide."""
+    """Enclosure arcs found on the source and in every pass since.
+
+    The arcs of earlier passes are kept, because compaction can make edges coincide. Each
+    pass adds the walls that now face the cut, such as the inner corner of an L-shaped
+    wire that the wire-length stage has drawn up to a contact.
+    """
     key = (id(outer), id(inner), axis, value)
     if key not in cell.enclosures:
         cell.enclosures[key] = enclosure_arcs(outer, inner, axis, value)
+    elif _overlapping(outer, inner):
+        known = cell.enclosures[key]
+        known.extend(arc for arc in enclosure_arcs(outer, inner, axis, value) if arc not in known)
     return cell.enclosures[key]
 
 

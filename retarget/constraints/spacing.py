@@ -21,7 +21,7 @@ def shadow(near, far):
     return None, apart
 
 
-def _probe(near, far):
+def probe(near, far):
     """A point (twice its coordinates) between the two edges, for the notch test."""
     span_near, span_far = near.span(), far.span()
     low = max(span_near[0], span_far[0])
@@ -72,6 +72,6 @@ def generate(cell, graph, context):
             # the other axis is frozen in this pass, so a pair already that far apart across it is safe
             if kind == "diag" and apart >= rule.value:
                 continue
-            if near.poly is far.poly and near.poly.contains2(*_probe(near, far)):
+            if near.poly is far.poly and near.poly.contains2(*probe(near, far)):
                 continue
             graph.add(near, far, rule.value, kind, rule.name)

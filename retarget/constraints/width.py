@@ -3,6 +3,7 @@
 from .. import GRID_NM
 from ..tech import area_length_nm
 from .common import rules_for
+from .spacing import probe, gap
 
 
 def slabs(polygon, axis):
@@ -20,6 +21,25 @@ def slab_pairs(polygon, axis):
     for _, _, found in slabs(polygon, axis):
         pairs.extend(pair for pair in found if pair not in pairs)
     return pairs
+
+
+def necks(polygon, axis, value):
+    """Edge pairs that hold material between them only across a diagonal, closer across than value.
+
+    A Z-shaped strap joins its two arms where their inner corners face each other. The scan
+    finds no slab holding both edges, and the kit measures the width corner to corner.
+    """
+    starts = [edge for edge in polygon.axis_edges(axis) if edge.inside == 1]
+    ends = [edge for edge in polygon.axis_edges(axis) if edge.inside == -1]
+    for low in starts:
+        for high in ends:
+            if high.pos <= low.pos:
+                continue
+            apart = gap(low.span(), high.span())
+            if apart < 0 or apart >= value:
+                continue
+            if polygon.contains2(*probe(low, high)):
+                yield low, high
 
 
 def source_order(polygon, axis):
@@ -46,6 +66,9 @@ def generate(cell, graph, context):
                 graph.add(low, high, rule.value, "width", rule.name)
                 if exact:
                     graph.add(high, low, -rule.value, "width", rule.name)
+        if rule is not None and not exact:
+            for low, high in necks(polygon, axis, rule.value):
+                graph.add(low, high, rule.value, "width", rule.name)
 
         # keep consecutive edges of one polygon in their source order
         for first, second in source_order(polygon, axis):

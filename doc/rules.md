@@ -50,9 +50,9 @@ Some kit rules depend on a shape the compactor does not build, such as the gate 
 | pSD.j | pSD space to an NFET gate, 0.30 um | 0.30 um from pSD to the whole N+ Activ in the substrate, not only to the gate. This is stricter than the kit and also covers pSD.d (0.18 um). |
 | M1.e, M2.e | 0.22 um (Metal1) or 0.24 um (Metal2) between lines when one of them is wider than 0.3 um (0.39 um) and they run side by side for more than 1.0 um | Every edge of a wide shape keeps the larger space from each edge of its layer that faces it, whatever the run length. Every other shape is held under the width condition. See "Wide metal" below. |
 | M1.c1, V1.c1, M2.c1 | 0.05 um Metal1 end cap over a contact or a Via1, 0.05 um Metal2 end cap over a Via1 | The end cap applies across the ends of the wire as the source draws it. The cell reader measures the metal through the cut's centre along x and along y and takes the longer extent as the axis along which the metal runs. The end cap applies on that axis only, or on both axes when the two extents are equal. The other sides get M1.c (0), V1.c (0.01 um) or M2.c (0.005 um). |
-| Act.d, Gat.e, M1.d, M2.d, pSD.k | minimum area | The area becomes a minimum length on the axis of the current pass. The length is the area divided by the polygon's extent across that axis as it stands at that pass, rounded up to the 5 nm grid. A polygon that is not a rectangle is measured by its bounding box, and gets no area arc when it already has at least twice the rule's area. |
+| Act.d, Gat.e, M1.d, M2.d, pSD.k | minimum area | The area becomes a minimum length on the axis of the current pass. The length is the area divided by the polygon's extent across that axis as it stands at that pass, rounded up to the 5 nm grid. For a polygon that is not a rectangle, the arc holds the run of its thickest slab across the axis, and the other slabs count at their width rule, so the run makes up only the rest of the area. Such a polygon gets no area arc when it already has at least twice the rule's area. |
 
-Compaction alternates x and y passes, and the last pass is a y pass, so the length set in the last x pass rests on the heights of the pass before. After the last pass the compactor builds both graphs again on the final layout and checks every arc, so an area length that no longer holds stops the run. The bounding box overstates the area of an L-shaped polygon, and only the kit's DRC checks the true area of such a shape.
+Compaction alternates x and y passes, and the last pass is a y pass, so the length set in the last x pass rests on the heights of the pass before. After the last pass the compactor builds both graphs again on the final layout and checks every arc, so an area length that no longer holds stops the run. The area arc of a polygon that is not a rectangle counts every slab at its least run, so it never overstates the area, and the final check measures the true area of every polygon.
 
 ## Wide metal
 
