@@ -352,8 +352,11 @@ placement alone never reached.
      - The narrow strap now reaches N+ Activ below the NWell and has its
        pin on row 6, and the wide strap reaches P+ Activ in the NWell and
        has its pin on row 2, so the row fixes a run of 1.18 um. The
-       unmarked copy of the case takes the same pins.
+       unmarked copy of the case takes the same pins. The first form of the
+       case stays in as ``wide_strap_free.cif``, whose straps keep 0.22 um
+       over the 0.29 um run that the stage leaves them.
      - ``test_wide_strap_keeps_wide_space`` in ``tests/test_wide.py``,
        unchanged: gap 0.22 um, the strap wider than 0.3 um, the run over
        1.0 um. The kit's main DRC deck, run on the case as this landing
-       builds it, reported only LU.b.
+       builds it, reported only LU.b. ``test_free_straps_keep_wide_space``
+       keeps the first form.

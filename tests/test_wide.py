@@ -276,3 +276,14 @@ def test_buffer_output_strap_stays_narrow(tech, row, rule_table):
 
 def rules_of(rule_table):
     return rule_table[0]
+
+
+# keep the wide space on the first form of the case, whose straps hang free
+def test_free_straps_keep_wide_space(tech, row, rule_table):
+    cell, result, context = build("wide_strap_free.toml", tech, row, rule_table)
+    narrow_strap, wide_strap = sorted((p for p in cell.polygons if p.layer == "Metal1" and p.kind != "rail"), key=lambda p: p.bbox())
+    gap = wide_strap.bbox()[0] - narrow_strap.bbox()[2]
+    run = min(wide_strap.bbox()[3], narrow_strap.bbox()[3]) - max(wide_strap.bbox()[1], narrow_strap.bbox()[1])
+    print(f"wide_strap_free: gap {gap} nm, run {run} nm")
+    assert gap >= 220
+    assert wide.check(cell, rules_of(rule_table), result.width) == []
