@@ -114,7 +114,7 @@ Findings of the design review
        together, so only the labels move. Every error path removes the output
        GDS.
      - ``[[fault]]`` entries for ``lvs`` and ``logic``
-     - later. mux2_1 is not drawn.
+     - later. mux2_1 is drawn, and the swap fault comes with characterisation.
    * - DR-9
      - Sign-off does not simulate ``three_state_disable`` tables, so a factor
        of 2 or swapped edges there would pass unseen.
@@ -360,3 +360,106 @@ placement alone never reached.
        1.0 um. The kit's main DRC deck, run on the case as this landing
        builds it, reported only LU.b. ``test_free_straps_keep_wide_space``
        keeps the first form.
+   * - WL-3
+     - Area arc against the width condition. The area arc of a polygon that
+       is not a rectangle held its thickest slab to the whole rule, as if
+       the other slabs had no area. After the stage had shortened the
+       output strap of tiehi, a Z of 0.133 um2, the arc asked 0.34 um of
+       run where the strap's narrow arc allowed 0.30 um, and the third x
+       pass closed a positive cycle.
+     - high
+     - The other slabs count at their width rule, so the thickest run makes
+       up only the rest of the area. The final check still measures the
+       true area of every polygon.
+     - ``test_area_counts_other_runs`` (185 nm on paper, 180 nm falls short)
+       and ``test_area_held_by_other_runs`` in ``tests/test_width.py``.
+       The old arc gave 340 nm on the same strap.
+   * - WL-4
+     - Neck of a Z-shaped polygon. With the stage, tiehi's output strap came
+       out with its two arms overlapping 5 nm across x and 50 nm across y.
+       The scan finds no slab that holds both inner edges, and the kit's
+       DRC measured M1.a corner to corner. The build exited 0.
+     - high
+     - Two edges of one polygon that face each other across a diagonal,
+       with material between them and closer across than the width rule,
+       get a width arc, as diagonal spacing pairs do.
+     - ``test_neck_width`` (50 and 155 nm apart give the arc, 160 nm does
+       not), ``test_notch_is_no_neck`` and ``test_neck_held_in_compaction``
+       in ``tests/test_width.py``; sign-off's ``drc`` on tiehi
+   * - WL-5
+     - End cap at an inner corner. The stage drew the inner corner of an
+       L-shaped Metal1 wire in einvn_1 to 0.02 um right of a contact. The
+       enclosure arcs had been found on the source, where that wall lay
+       outside the contact's window, so nothing held it. The kit's maximal
+       deck reported M1.c1, and the build exited 0.
+     - high
+     - Each pass adds the enclosure walls that now face a cut to the arcs
+       found on the source. The final check builds the arcs again, so it
+       sees such a wall too.
+     - ``test_wall_found_in_later_pass`` in ``tests/test_overlap.py``;
+       sign-off's ``drc`` on einvn_1
+
+Central cells and planted faults
+================================
+
+The seven central cells of use case 1 are built, and each passes ``drc``,
+``abutment``, ``lvs``, ``pex``, ``lef``, ``original``, ``logic`` and its area
+goal in ``signoff run``. Drawing them showed one more case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - CC-1
+     - Metal2 end cap over Via1. The first mux2_1 passed the kit's main
+       deck, but sign-off's ``drc`` also runs the maximal deck, which
+       reported M2.c1 twice: the Metal2 jumper of the inner node ended
+       5 nm past its Via1. The kit's DRC data has no key for M2.c1.
+     - high
+     - ``Metal2 Via1 M2.c1 ends`` in the rule table. A rule missing from
+       the kit's DRC data is read from the kit's own DRC rule table, and a
+       value there that is not a number stops the run.
+     - ``tests/cases/via_end.cif``, an inverter whose output reaches its
+       pin through a Metal2 jumper, and the rule table tests in
+       ``tests/test_tech.py`` and ``tests/test_rules.py``
+
+Two faults are planted in the compactor as deliberate test bug patches, each
+with ``build = "make cells"`` in ``signoff/sable8t.toml``. In the ``faults``
+check of ``signoff run`` on the landing that added this section, both were
+caught, and every cell still built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Fault
+     - Patch
+     - Caught by
+   * - ``diagonal_shadow``
+     - ``tests/faults/diagonal_shadow.patch`` drops every diagonal-shadow
+       spacing arc
+     - ``drc`` on einvn_1: Gat.b, twice, between the two parts of the
+       split enable gate
+   * - ``contact_enclosure``
+     - ``tests/faults/contact_enclosure.patch`` halves the Cnt.c enclosure
+       arcs to 0.035 um
+     - ``drc`` on einvn_1: Cnt.c, 11 times
+
+This answers the question the design review left open. Deleting the diagonal
+arcs does break a rule in a real central cell. Before the wire-length stage
+landed, the same patch stopped the build instead, because mux2_1 closed a
+positive cycle in its x graph without the arcs. A crash is no catch, so that
+run caught nothing.
+
+The cells of use case 2 are not in the configuration until they are drawn.
+Sign-off names a failing ``drc`` item by cell and rule
+(``sable8t_einvn_1/Cnt.c``) and a passing one by cell alone. In a run made
+while four central cells and the cells of use case 2 were listed without
+layouts, ``drc`` stood open and the Cnt.c fault was reported as not caught,
+although inv_1 and the tap failed Cnt.c under it. With every listed cell
+drawn, the same fault was caught.
