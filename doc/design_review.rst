@@ -450,7 +450,7 @@ caught, and every cell still built.
        arcs to 0.035 um
      - ``drc`` on einvn_1: Cnt.c, 11 times
 
-This answers the question the design review left open. Deleting the diagonal
+This answers the question that "Design review of the architecture" left open. Deleting the diagonal
 arcs does break a rule in a real central cell. Before the wire-length stage
 landed, the same patch stopped the build instead, because mux2_1 closed a
 positive cycle in its x graph without the arcs. A crash is no catch, so that

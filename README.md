@@ -2,6 +2,22 @@
 
 sable-retarget migrates standard cells into IHP SG13G2 by layout compaction, in the manner of the thesis "TECHMIG: A Layout Tool for Technology Migration" (IIT Kanpur, 1998). You draw a cell once, loosely, on a lambda grid in CIF. The `retarget` command reads the source, builds a horizontal and a vertical constraint graph from the kit's rule values, solves them by longest path, moves edges within their slack to shorten poly and Activ at the expense of metal, and writes a legal layout that keeps the source topology. It builds the library sable8t on an 8-track row of 3.36 um.
 
+## Cells
+
+The library holds the central cells of the first use case. Each passes sign-off's `drc`, `abutment`, `lvs`, `pex`, `lef`, `original` and `logic` checks and meets its area goal, which is the area of the kit's cell of the same function. Widths, areas and wiring capacitances are the figures of `signoff run signoff/sable8t.toml` on the landing that added this table.
+
+| Cell | Function | Ports | Width (um) | Area (um2) | Goal (um2) | Wiring (fF) |
+|---|---|---|---|---|---|---|
+| `sable8t_inv_1` | Y = !A | A Y | 1.44 | 4.838 | 4.839 | 0.709 |
+| `sable8t_mux2_1` | X = S ? A1 : A0, transmission gates with a select inverter and an output buffer | A0 A1 S X | 4.32 | 14.515 | 16.129 | 3.917 |
+| `sable8t_einvn_1` | Z = !A while TE_B is low, high impedance otherwise | A TE_B Z | 2.40 | 8.064 | 14.516 | 1.811 |
+| `sable8t_tiehi` | L_HI tied high through a PMOS | L_HI | 0.96 | 3.226 | 6.452 | 0.574 |
+| `sable8t_tielo` | L_LO tied low through an NMOS | L_LO | 0.96 | 3.226 | 6.452 | 0.618 |
+| `sable8t_tap` | NWell and substrate ties | | 0.96 | 3.226 | 3.226 | 0.109 |
+| `sable8t_fill_1` | filler | | 0.48 | 1.613 | 1.613 | 0.154 |
+
+Every cell also has the VDD and VSS rails. The cells are tapless, so a row needs a `sable8t_tap` within the kit's latch-up distance.
+
 ## Set-up and build
 
 You need a machine with the tools below. Then build every cell with
@@ -27,6 +43,8 @@ make test
 ```
 
 This builds the cells, runs pytest and then `signoff run signoff/sable8t.toml`, printing the time of each stage. `.ci/run` installs the Debian packages it needs and calls the same command.
+
+The run also plants two faults in a copy of the compactor, from the deliberate test bug patches in `tests/faults/`. One drops the diagonal-shadow spacing arcs and the other halves the Cnt.c enclosure. Each must make `drc` fail on the cells it builds.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means the library is signed off. While items of the mission are not built yet, the run ends `SIGNOFF OPEN`, and every open item stands with its reason in `signoff/pending`, which CI prints.
 
