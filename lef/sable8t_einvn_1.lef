@@ -1,3 +1,4 @@
+# sable8t_einvn_1 abstract, generated from its GDS by retarget/lef.py; refresh it with make views
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;

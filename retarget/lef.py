@@ -286,6 +286,7 @@ def abstract(gds_path, directions, site="sable8t_site", tech=None, layers=None):
     nets = Nets(cell)
 
     lines = [
+        f"# {cell.name} abstract, generated from its GDS by retarget/lef.py; refresh it with make views",
         "VERSION 5.8 ;",
         'BUSBITCHARS "[]" ;',
         'DIVIDERCHAR "/" ;',

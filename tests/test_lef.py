@@ -97,7 +97,7 @@ def test_macro_header(written):
         "SYMMETRY X Y ;",
         "SITE sable8t_site ;",
     ]
-    assert written.startswith("VERSION 5.8 ;\n")
+    assert written.startswith("# sable8t_case abstract, generated from its GDS by retarget/lef.py; refresh it with make views\nVERSION 5.8 ;\n")
     assert written.endswith("END sable8t_case\n\nEND LIBRARY\n")
 
 
