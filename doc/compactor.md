@@ -111,11 +111,23 @@ The width generator gives an area arc only to boxes and to polygons under twice 
 
 ## Report
 
-The report holds the cell size and one record per pass: the arcs before and after removal, how many each removal step took, the least size of the axis before the row fixes it, the number of diagonal arcs, the number of edges moved, the number of wire arcs and the wire cost before and after the stage. The cost before is that of the longest-path positions with the size fixed, and the cost after is that of the written positions, as in Table 4.1 of the thesis. For inv_1, built with `python -m retarget.cli source/inv_1.toml` on the `wirelength` branch at the commit that added the wire-length stage, the first round reads as follows.
+The report holds the cell size and one record per pass: the arcs before and after removal, how many each removal step took, the least size of the axis before the row fixes it, the number of diagonal arcs, the number of edges moved, the number of wire arcs and the wire cost before and after the stage. The cost before is that of the longest-path positions with the size fixed, and the cost after is that of the written positions, as in Table 4.1 of the thesis. For inv_1, built by `make cells` on the landing that added mux2_1, einvn_1, tiehi and tielo, the first round reads as follows.
 
 | Pass | Arcs before | Front | Triangle | Arcs after | Least size (nm) | Diagonal | Edges moved | Wire arcs | Cost before (ohm) | Cost after (ohm) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| x | 163 | 3 | 28 | 132 | 1020 | 0 | 41 | 11 | 8.084 | 7.313 |
-| y | 195 | 9 | 55 | 131 | 3170 | 4 | 44 | 12 | 174.281 | 165.664 |
+| x | 165 | 3 | 30 | 132 | 1020 | 0 | 41 | 11 | 8.084 | 7.313 |
+| y | 197 | 9 | 59 | 129 | 3170 | 4 | 44 | 12 | 174.281 | 165.664 |
 
 The second round moves no edge. Its x pass starts from 15.543 ohm and ends at 13.998 ohm, higher than the first, because the y pass has made the horizontal wires narrower. The y cost is mostly the gate poly, which runs 0.13 um wide across the row. The least width of 1.02 um rounds up to three sites, so inv_1 is 1.44 um wide.
+
+The same build gives the table below for every cell, in the manner of Table 4.1 of the thesis. The arcs are those of the first round, before and after removal, and the costs those of the last round, before and after the stage.
+
+| Cell | Width (um) | Rounds | x arcs | y arcs | x cost before (ohm) | x cost after (ohm) | y cost before (ohm) | y cost after (ohm) |
+|---|---|---|---|---|---|---|---|---|
+| `sable8t_inv_1` | 1.44 | 2 | 165 / 132 | 197 / 129 | 15.543 | 13.998 | 174.281 | 165.664 |
+| `sable8t_mux2_1` | 4.32 | 3 | 707 / 422 | 612 / 370 | 102.351 | 96.560 | 860.393 | 794.023 |
+| `sable8t_einvn_1` | 2.40 | 3 | 320 / 220 | 336 / 207 | 55.338 | 52.677 | 1371.446 | 1354.711 |
+| `sable8t_tiehi` | 0.96 | 3 | 139 / 100 | 199 / 115 | 109.878 | 91.310 | 56.363 | 51.626 |
+| `sable8t_tielo` | 0.96 | 3 | 144 / 104 | 208 / 116 | 110.718 | 92.434 | 56.882 | 49.158 |
+| `sable8t_tap` | 0.96 | 2 | 59 / 45 | 74 / 54 | 2.171 | 2.065 | 5.740 | 4.254 |
+| `sable8t_fill_1` | 0.48 | 2 | 21 / 21 | 22 / 17 | 0.240 | 0.240 | 0.202 | 0.202 |
