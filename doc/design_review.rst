@@ -89,7 +89,7 @@ Findings of the design review
        OPTIMAL. A second solve holds the cost at its optimum and minimises
        the sum of all positions. Every constraint is a difference of two
        positions, so exactly one layout of least cost has that least sum.
-     - ``tests/test_wirelength.py`` builds inv_1 with one and with eight
+     - ``tests/test_wirelength.py`` builds mux2_1 with one and with eight
        workers and compares the two GDS files, checks that equal costs
        take the least positions, and that a deterministic limit of zero
        stops the run. ``tests/test_rebuild_lef.py`` builds inv_1 and the

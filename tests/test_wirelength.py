@@ -171,11 +171,11 @@ def geometry(path):
 def test_same_gds_with_one_and_eight_workers(tmp_path, tech, row, rule_table):
     written = []
     for workers in (1, 8):
-        print(f"building inv_1 with {workers} CP-SAT workers")
-        cell, result = build(ROOT / "source" / "inv_1.toml", tech, row, rule_table, workers=workers)
+        print(f"building mux2_1 with {workers} CP-SAT workers")
+        cell, result = build(ROOT / "source" / "mux2_1.toml", tech, row, rule_table, workers=workers)
 
         # name each copy apart, because gdsfactory keeps one cell of a name per process
-        cell.name = f"sable8t_inv_1_workers_{workers}"
+        cell.name = f"sable8t_mux2_1_workers_{workers}"
         path = tmp_path / f"{cell.name}.gds"
         write.write(cell, result, tech, row, path)
         written.append(geometry(path))

@@ -97,7 +97,7 @@ Every arc of the pass's graph, the fixed size among them, stays a constraint. Th
 | random seed | 1 |
 | limit | 30 s of deterministic time per solve, never wall time |
 
-A status other than OPTIMAL, such as a limit reached or an infeasible or unknown result, stops the run with exit status 1 and names the pass and the status. `tests/test_wirelength.py` builds inv_1 with one and with eight workers and compares the two GDS files shape by shape.
+A status other than OPTIMAL, such as a limit reached or an infeasible or unknown result, stops the run with exit status 1 and names the pass and the status. `tests/test_wirelength.py` builds mux2_1, the largest cell, with one and with eight workers and compares the two GDS files shape by shape.
 
 The width generator gives an area arc only to boxes and to polygons under twice their area rule, because one longest-path pass cannot halve a polygon. The stage can. On the Z strap of `tests/cases/z_strap.cif` it squeezed the output strap to 0.062 um2 in the first y pass, under M1.d, and the next x pass closed a positive cycle. So, before the stage, each slab run of a polygon at or over twice its area rule is held to at least the fraction 2A / A0 of its length at the least positions (rounded up to 5 nm), where A is the rule and A0 the polygon's area at those positions. Such a polygon keeps twice its rule or more through the pass, and these arcs are differences too.
 
