@@ -6,8 +6,9 @@ import sys
 import tomllib
 from pathlib import Path
 
-import klayout.db as db
 import pytest
+
+from helpers import shapes
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -104,23 +105,6 @@ def test_missing_schematic_exit(tmp_path):
     assert done.returncode == 1, done.stderr
     assert f"cannot read schematic {tmp_path.parent / 'cells' / 'sable8t_cut_good.spice'}" in done.stderr
     assert not gds.exists()
-
-
-def shapes(path):
-    """Cell name, polygons and texts by layer of a GDS file."""
-    layout = db.Layout()
-    layout.read(str(path))
-    top = layout.top_cell()
-    found = {}
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        region = db.Region(top.begin_shapes_rec(index))
-        texts = sorted(
-            (shape.text_string, shape.text_pos.x, shape.text_pos.y)
-            for shape in top.shapes(index).each() if shape.is_text()
-        )
-        found[(info.layer, info.datatype)] = (sorted(str(polygon) for polygon in region.merged().each()), texts)
-    return top.name, layout.dbu, found
 
 
 @pytest.fixture(scope="module")

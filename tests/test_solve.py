@@ -1,22 +1,14 @@
 """Constraint graph, triangle test and solver tests."""
 
 import random
-from types import SimpleNamespace
 
 import pytest
 
 from retarget import RetargetError
-from retarget.graph import SINK, Graph
+from retarget.graph import SINK
 from retarget.solve import PositiveCycle, check, longest_path, lp_minimum
 
-
-def graph_of(names, arcs):
-    """A graph on named nodes; arcs are (tail, head, weight) with S and T as ends."""
-    graph = Graph("x", [SimpleNamespace(name=name) for name in names])
-    number = {name: index for index, name in enumerate(graph.names)}
-    for tail, head, weight in arcs:
-        graph.add(number[tail], number[head], weight, "space")
-    return graph, number
+from helpers import graph_of
 
 
 def weights(graph):

@@ -4,9 +4,7 @@ import os
 import subprocess
 import sys
 from pathlib import Path
-from types import SimpleNamespace
 
-import klayout.db as db
 import pytest
 
 from retarget import RetargetError, compact, layout, settings as settings_module, source, tech as tech_module, write
@@ -14,6 +12,8 @@ from retarget.geometry import from_points
 from retarget.graph import SINK, SOURCE, Graph
 from retarget.rules import Rule
 from retarget.solve import Wire, longest_path, minimise_wires, wire_cost
+
+from helpers import graph_of, shapes
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -24,15 +24,6 @@ CONT_SIZE = Rule("width", "Cont", "Cont", "Cnt.a", 160, qualifier="=")
 POLY_OVER_CONT = Rule("enclose", "GatPoly", "Cont", "Cnt.d", 70)
 METAL_OVER_CONT = Rule("enclose", "Metal1", "Cont", "M1.c", 50)
 METAL_AREA = Rule("area", "Metal1", "Metal1", "M1.d", 0, area_um2=0.09, qualifier="area")
-
-
-def graph_of(names, arcs):
-    """A graph on named nodes; arcs are (tail, head, weight) with S and T as ends."""
-    graph = Graph("x", [SimpleNamespace(name=name) for name in names])
-    number = {name: index for index, name in enumerate(graph.names)}
-    for tail, head, weight in arcs:
-        graph.add(number[tail], number[head], weight, "space")
-    return graph, number
 
 
 def hand_case(metal_cost, poly_cost):
@@ -153,20 +144,6 @@ def build(path, tech, row, rule_table, **options):
     return cell, compact.compact(cell, context)
 
 
-def geometry(path):
-    """Merged polygons and texts by layer of a GDS file."""
-    read = db.Layout()
-    read.read(str(path))
-    top = read.top_cell()
-    found = {}
-    for index in read.layer_indexes():
-        info = read.get_info(index)
-        region = db.Region(top.begin_shapes_rec(index))
-        texts = sorted((shape.text_string, shape.text_pos.x, shape.text_pos.y) for shape in top.shapes(index).each() if shape.is_text())
-        found[(info.layer, info.datatype)] = (sorted(str(polygon) for polygon in region.merged().each()), texts)
-    return found
-
-
 # solve one cell with one and with eight workers
 def test_same_gds_with_one_and_eight_workers(tmp_path, tech, row, rule_table):
     written = []
@@ -178,7 +155,7 @@ def test_same_gds_with_one_and_eight_workers(tmp_path, tech, row, rule_table):
         cell.name = f"sable8t_mux2_1_workers_{workers}"
         path = tmp_path / f"{cell.name}.gds"
         write.write(cell, result, tech, row, path)
-        written.append(geometry(path))
+        written.append(shapes(path)[2])
     assert written[0] == written[1]
     assert written[0][tech.layer("GatPolydrawing")][0]
 

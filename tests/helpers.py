@@ -1,0 +1,33 @@
+"""Helpers shared by the tests."""
+
+from types import SimpleNamespace
+
+import klayout.db as db
+
+from retarget.graph import Graph
+
+
+def graph_of(names, arcs):
+    """A graph on named nodes; arcs are (tail, head, weight) with S and T as ends."""
+    graph = Graph("x", [SimpleNamespace(name=name) for name in names])
+    number = {name: index for index, name in enumerate(graph.names)}
+    for tail, head, weight in arcs:
+        graph.add(number[tail], number[head], weight, "space")
+    return graph, number
+
+
+def shapes(path):
+    """Cell name, database unit, and merged polygons and texts by layer of a GDS file."""
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    found = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        region = db.Region(top.begin_shapes_rec(index))
+        texts = sorted(
+            (shape.text_string, shape.text_pos.x, shape.text_pos.y)
+            for shape in top.shapes(index).each() if shape.is_text()
+        )
+        found[(info.layer, info.datatype)] = (sorted(str(polygon) for polygon in region.merged().each()), texts)
+    return top.name, layout.dbu, found
