@@ -17,31 +17,39 @@ class PositiveCycle(RetargetError):
 
 def longest_path(graph):
     """Least positions from S by Bellman-Ford; raise PositiveCycle when none exist."""
-    count = len(graph)
-    unset = None
-    position = [unset] * count
-    position[SOURCE] = 0
-    through = [None] * count
-    arcs = graph.arc_list()
-    changed_node = None
-    for _ in range(count):
-        changed_node = None
-        for arc in arcs:
-            if position[arc.tail] is unset:
-                continue
-            value = position[arc.tail] + arc.weight
-            if position[arc.head] is unset or value > position[arc.head]:
-                position[arc.head] = value
-                through[arc.head] = arc
-                changed_node = arc.head
-        if changed_node is None:
-            break
-    else:
-        raise PositiveCycle(graph, _cycle(through, changed_node, count))
-    missing = [graph.names[node] for node in range(count) if position[node] is unset]
+    position, through, changed_node = _relax(graph, SOURCE, forward=True)
+    if changed_node is not None:
+        raise PositiveCycle(graph, _cycle(through, changed_node, len(graph)))
+    missing = [graph.names[node] for node, value in enumerate(position) if value is None]
     if missing:
         raise RetargetError(f"{graph.axis} graph: no path from S to {', '.join(missing[:5])}")
     return position
+
+
+def _relax(graph, start, forward):
+    """Longest distances from start, along the arcs or against them, by Bellman-Ford.
+
+    Returns the distances (None where start does not reach), the arc that last set each node,
+    and a node still changing after len(graph) rounds, which lies on or behind a positive cycle.
+    """
+    count = len(graph)
+    distance = [None] * count
+    distance[start] = 0
+    through = [None] * count
+    arcs = [(arc.tail, arc.head, arc) if forward else (arc.head, arc.tail, arc) for arc in graph.arc_list()]
+    for _ in range(count):
+        changed_node = None
+        for near, far, arc in arcs:
+            if distance[near] is None:
+                continue
+            value = distance[near] + arc.weight
+            if distance[far] is None or value > distance[far]:
+                distance[far] = value
+                through[far] = arc
+                changed_node = far
+        if changed_node is None:
+            return distance, through, None
+    return distance, through, changed_node
 
 
 def _cycle(through, node, count):
@@ -104,21 +112,7 @@ def wire_cost(wires, position):
 
 def latest_path(graph, size):
     """Greatest positions, from the longest path of each node to T; None where T is out of reach."""
-    count = len(graph)
-    distance = [None] * count
-    distance[SINK] = 0
-    arcs = graph.arc_list()
-    for _ in range(count):
-        changed = False
-        for arc in arcs:
-            if distance[arc.head] is None:
-                continue
-            value = distance[arc.head] + arc.weight
-            if distance[arc.tail] is None or value > distance[arc.tail]:
-                distance[arc.tail] = value
-                changed = True
-        if not changed:
-            break
+    distance, _, _ = _relax(graph, SINK, forward=False)
     return [None if value is None else size - value for value in distance]
 
 
