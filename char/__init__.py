@@ -1,0 +1,1 @@
+"""sable8t characterisation."""
