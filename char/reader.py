@@ -10,7 +10,8 @@ from liberty.types import EscapedString
 
 # units every figure here is written in
 UNITS = {"time_unit": "1ns", "voltage_unit": "1V", "leakage_power_unit": "1pW", "capacitive_load_unit": "1pf"}
-VARIABLES = ("input_net_transition", "total_output_net_capacitance")
+# delay templates name the slew input_net_transition, power templates input_transition_time
+VARIABLES = ({"input_net_transition", "input_transition_time"}, {"total_output_net_capacitance"})
 
 
 class LibertyError(Exception):
@@ -72,7 +73,7 @@ def read(path, cells=None):
         # the parser counts lines from 0
         line = getattr(error, "line_num", None)
         where = f" line {line + 1}" if line is not None else ""
-        raise LibertyError(f"{path}:{where} cannot be parsed ({getattr(error, 'e', error)!r})") from None
+        raise LibertyError(f"{path}:{where} cannot be parsed ({type(getattr(error, 'e', error)).__name__})") from None
     if library.group_name != "library":
         raise LibertyError(f"{path}: top group is {library.group_name}, not library")
     library.path = path
@@ -139,8 +140,8 @@ def table(library, group, kind, place):
         template = templates[0] if templates else None
     if template is not None:
         variables = tuple(text(template.get(f"variable_{number}", "")) for number in (1, 2))
-        if variables != VARIABLES:
-            raise LibertyError(f"{place}: template {text(found.args[0])} has variables {variables}, expected {VARIABLES}")
+        if not all(variable in allowed for variable, allowed in zip(variables, VARIABLES)):
+            raise LibertyError(f"{place}: template {text(found.args[0])} has variables {', '.join(variables)}, expected input slew, then load")
 
     # take each grid from the table, else from its template
     axes = []
