@@ -4,6 +4,7 @@ import itertools
 import re
 import shutil
 import subprocess
+import tomllib
 
 import pytest
 
@@ -90,13 +91,27 @@ def test_ports_and_header(models):
     assert "assign L_HI = 1'b1;" in models["sable8t_tiehi"].read_text()
 
 
+def test_ports_follow_signoff(models, root):
+    configuration = tomllib.loads((root / "signoff" / "sable8t.toml").read_text())
+    for cell in configuration["cell"]:
+        ports = [port for port in cell["ports"].split() if port not in ("VDD", "VSS")]
+        assert f"module {cell['name']} ({', '.join(ports)});" in models[cell["name"]].read_text(), cell["name"]
+        print(f"{cell['name']}: {' '.join(ports)}")
+
+
+def test_every_model_compiles(models):
+    assert shutil.which("iverilog"), "iverilog must be on PATH"
+    for name, path in sorted(models.items()):
+        subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", "/dev/null", str(path)], check=True, capture_output=True, text=True, timeout=60)
+        print(f"{name}: compiles")
+
+
 @pytest.mark.parametrize("name", sorted(FUNCTIONS))
 def test_model_simulates_function(models, tmp_path, name):
     text = models[name].read_text()
     inputs = re.findall(r"^\s*input (\w+);", text, re.M)
     outputs = re.findall(r"^\s*output (\w+);", text, re.M)
     assert sorted(outputs) == sorted(FUNCTIONS[name])
-    subprocess.run(["iverilog", "-g2012", "-o", "/dev/null", str(models[name])], check=True, capture_output=True, text=True, timeout=60)
 
     # apply every input vector, wait past the path delays, print the outputs
     vectors = list(itertools.product((0, 1), repeat=len(inputs)))
