@@ -31,7 +31,7 @@ KINDS = {
 
 def expression(function, inputs, place):
     """A Liberty boolean function as a Verilog expression over the given inputs."""
-    tokens = re.findall(r"[A-Za-z_]\w*|\S", function)
+    tokens = re.findall(r"[A-Za-z_]\w*|\d+|\S", function)
     position = 0
 
     def peek():

@@ -145,7 +145,7 @@ def test_expression(function, expected):
     assert verilog.expression(function, {"A", "B", "C", "S", "A0", "A1"}, "case") == expected
 
 
-@pytest.mark.parametrize("function", ["A & & B", "Q", "A ? B", "(A", "A)", "2", ""])
+@pytest.mark.parametrize("function", ["A & & B", "Q", "A ? B", "(A", "A)", "2", "10", "B[0]", ""])
 def test_expression_refused(function):
     with pytest.raises(LibertyError):
         verilog.expression(function, {"A", "B"}, "case")
