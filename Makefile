@@ -6,9 +6,13 @@ CELLS := $(sort $(basename $(notdir $(wildcard source/*.toml))))
 SETTINGS := $(addprefix source/,$(addsuffix .toml,$(CELLS)))
 SIGNOFF := signoff run signoff/sable8t.toml
 
-.PHONY: all cells views pytest signoff test clean
+CORNERS := typ_1p20V_25C slow_1p08V_125C
+LIBS := $(foreach corner,$(CORNERS),build/lib/sable8t_$(corner).lib)
+JOBS ?= $(shell nproc)
 
-all: cells
+.PHONY: all cells extract lib views compare pytest signoff test clean
+
+all: lib
 
 # Retarget every source in one process, so gdsfactory is imported once
 cells: build/cells.stamp
@@ -17,20 +21,44 @@ build/cells.stamp: $(SETTINGS) $(wildcard source/*.cif) $(wildcard cells/*.spice
 	$(VENV_PYTHON) -m retarget.cli $(SETTINGS) --out build/gds --lef build/lef --report build/report
 	touch $@
 
+# Extract each cell as sign-off simulates it
+extract: build/extracted.stamp
+
+build/extracted.stamp: build/cells.stamp signoff/sable8t.toml $(wildcard cells/*.spice)
+	signoff extract signoff/sable8t.toml
+	touch $@
+
+# Characterise every cell at both corners; Verilog takes its delays from the typical Liberty
+lib: build/lib.stamp
+
+build/lib.stamp: build/extracted.stamp $(wildcard char/*.py) char/cells.toml signoff/sable8t.limits.toml $(VENV_DIR)/.stamp
+	$(VENV_PYTHON) -m char --jobs $(JOBS)
+	rm -rf build/verilog
+	$(VENV_PYTHON) -m char.verilog build/lib/sable8t_typ_1p20V_25C.lib --out build/verilog
+	touch $@
+
 # Copy freshly built views over the committed ones
-views: cells
+views: lib
 	cp build/lef/*.lef lef/
+	cp $(LIBS) lib/
+	cp build/verilog/*.v verilog/
+
+# Compare the committed Liberty with the kit's nearest cells
+compare: $(VENV_DIR)/.stamp
+	$(VENV_PYTHON) -m char.compare --lib lib --out doc/compare.md
 
 pytest: $(VENV_DIR)/.stamp
 	$(VENV_PYTHON) -m pytest -q
 
-signoff: cells
+signoff: lib
 	$(SIGNOFF)
 
 test: venv
 	scripts/stage cells $(MAKE) --no-print-directory cells
+	scripts/stage extract $(MAKE) --no-print-directory extract
+	scripts/stage char $(MAKE) --no-print-directory lib
 	scripts/stage pytest $(MAKE) --no-print-directory pytest
 	scripts/stage signoff $(MAKE) --no-print-directory signoff
 
 clean:
-	rm -rf build/gds build/lef build/report build/cells.stamp build/signoff
+	rm -rf build/gds build/lef build/report build/cells.stamp build/signoff build/extracted build/extracted.stamp build/char build/lib build/lib.stamp build/verilog

@@ -234,7 +234,7 @@ def leakage_states(cell, corner, vectors, figures):
     """Leakage power of each input state in pW, with its when."""
     found = []
     for index, state in enumerate(vectors):
-        power = corner.vdd * figures[f"leak{index}"] * 1e12
+        power = figures[f"leak{index}"] * 1e12
         found.append((when_of([state]) if state else None, power))
     return found
 

@@ -207,6 +207,10 @@ def table(cell, netlist, corner, title, arc, state, edges, points, window):
             level = DISABLE_MOVE if edge == "rise" else 1 - DISABLE_MOVE
             targ = deck.crossing("o", level, edge, start)
             measures.append(("d1", f"TRIG {trig} TARG {targ}"))
+            lower = corner.threshold(f"slew_lower_threshold_pct_{edge}")
+            upper = corner.threshold(f"slew_upper_threshold_pct_{edge}")
+            first, last = (lower, upper) if edge == "rise" else (upper, lower)
+            measures.append(("s1", f"TRIG {deck.crossing('o', first, edge, start)} TARG {deck.crossing('o', last, edge, start)}"))
             measures.append(("q1", f"INTEG i(vr) FROM={ns(start)} TO={ns(second)}"))
             stop = second
         deck.run(values, stop, [(f"{name}_{index}", text) for name, text in measures])
@@ -236,7 +240,7 @@ def output_capacitance(cell, netlist, corner, title, output, states, slew, windo
 
 
 def leakage(cell, netlist, corner, title, states):
-    """Supply current of each static state, by an operating point; returns text and names."""
+    """Power drawn from all sources in each static state, by an operating point; returns text and names."""
     deck = Deck(cell, netlist, corner, title)
     head = [f"* {title}"] + kit.models(corner.process)
     head += [f".temp {corner.temp:g}", f".include \"{Path(netlist).resolve()}\"", OPTIONS]
@@ -254,8 +258,11 @@ def leakage(cell, netlist, corner, title, states):
             body.append(" ".join(words))
         names.append(f"leak{index}")
     control = [".control", "set noaskquit", "op"]
-    for index in range(len(states)):
-        control.append(f"let leak{index} = -vd{index}#branch")
+    for index, state in enumerate(states):
+        # power from the supply and from every input source held high
+        terms = [f"{corner.vdd:g}*vd{index}#branch"]
+        terms += [f"{value * corner.vdd:g}*vs_{pin}{index}#branch" for pin, value in state.items() if value]
+        control.append(f"let leak{index} = -({' + '.join(terms)})")
         control.append(f"echo \"leak{index} = $&leak{index}\"")
     control += ["quit", ".endc"]
     return "\n".join(head + body + control + [".end"]) + "\n", names

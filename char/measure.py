@@ -143,9 +143,9 @@ class Characterise:
         delay, slew, energy = [], [], []
         for index, (slew_in, load) in enumerate(self.grid()):
             delay.append(figures[f"d{tag}_{index}"] * 1e9)
+            slew.append(figures[f"s{tag}_{index}"] * 1e9 / derate)
             if arc.kind == "three_state_disable":
                 continue
-            slew.append(figures[f"s{tag}_{index}"] * 1e9 / derate)
 
             # energy from the supply, less leakage and the load's charge
             supply = -vdd * figures[f"e{tag}_{index}"]
