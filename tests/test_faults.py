@@ -11,7 +11,13 @@ FAULTS = tomllib.loads((ROOT / "signoff" / "sable8t.toml").read_text())["fault"]
 
 
 def test_faults_listed():
-    assert {fault["name"] for fault in FAULTS} >= {"committed_lef", "diagonal_shadow", "contact_enclosure"}
+    assert {fault["name"] for fault in FAULTS} >= {
+        "committed_lef",
+        "diagonal_shadow",
+        "contact_enclosure",
+        "mux2_1_swap_lvs",
+        "mux2_1_swap_logic",
+    }
 
 
 # check each patch says what it is and still applies to the tree
