@@ -9,8 +9,123 @@ class FunctionError(ValueError):
     pass
 
 
-TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(.))")
-OPERATORS = {"!": "not", "&": "and", "*": "and", "|": "or", "+": "or", "^": "!=", "(": "(", ")": ")"}
+TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])(?![0-9A-Za-z_])|(.))")
+STARTS = {"(", "!"}
+
+
+def tokens(text):
+    found = []
+    position = 0
+    while position < len(text):
+        match = TOKEN.match(text, position)
+        if match.end() == position:
+            break
+        name, constant, other = match.groups()
+        position = match.end()
+        if name:
+            found.append(("name", name))
+        elif constant:
+            found.append(("constant", int(constant)))
+        elif other and not other.isspace():
+            if other not in "!'&*|+^()":
+                raise FunctionError(f"{text!r}: unknown operator {other!r}")
+            found.append(("operator", other))
+    return found
+
+
+class Parser:
+    """Liberty precedence: ! and postfix ' first, then ^, then & (* or a space), then | (+)."""
+
+    def __init__(self, text):
+        self.text = text
+        self.items = tokens(text)
+        self.position = 0
+        self.pins = []
+
+    def peek(self):
+        return self.items[self.position] if self.position < len(self.items) else (None, None)
+
+    def take(self):
+        item = self.peek()
+        self.position += 1
+        return item
+
+    def fail(self, why):
+        raise FunctionError(f"{self.text!r}: {why}")
+
+    def parse(self):
+        if not self.items:
+            self.fail("empty function")
+        tree = self.sum()
+        if self.position != len(self.items):
+            self.fail(f"unexpected {self.peek()[1]!r}")
+        return tree
+
+    def sum(self):
+        terms = [self.product()]
+        while self.peek() in (("operator", "|"), ("operator", "+")):
+            self.take()
+            terms.append(self.product())
+        return terms[0] if len(terms) == 1 else ("or", terms)
+
+    def product(self):
+        factors = [self.parity()]
+        while True:
+            kind, value = self.peek()
+            if (kind, value) in (("operator", "&"), ("operator", "*")):
+                self.take()
+            elif not (kind in ("name", "constant") or (kind == "operator" and value in STARTS)):
+                break
+            factors.append(self.parity())
+        return factors[0] if len(factors) == 1 else ("and", factors)
+
+    def parity(self):
+        terms = [self.unary()]
+        while self.peek() == ("operator", "^"):
+            self.take()
+            terms.append(self.unary())
+        return terms[0] if len(terms) == 1 else ("xor", terms)
+
+    def unary(self):
+        if self.peek() == ("operator", "!"):
+            self.take()
+            return ("not", [self.unary()])
+        tree = self.primary()
+        while self.peek() == ("operator", "'"):
+            self.take()
+            tree = ("not", [tree])
+        return tree
+
+    def primary(self):
+        kind, value = self.take()
+        if kind == "name":
+            if value not in self.pins:
+                self.pins.append(value)
+            return ("pin", value)
+        if kind == "constant":
+            return ("constant", value)
+        if (kind, value) == ("operator", "("):
+            tree = self.sum()
+            if self.take() != ("operator", ")"):
+                self.fail("unbalanced parentheses")
+            return tree
+        self.fail(f"expected a pin, a constant or '(' but found {value!r}")
+
+
+def evaluate(tree, values):
+    kind, content = tree
+    if kind == "pin":
+        return 1 if values[content] else 0
+    if kind == "constant":
+        return content
+    results = [evaluate(branch, values) for branch in content]
+    if kind == "not":
+        return 1 - results[0]
+    if kind == "and":
+        return int(all(results))
+    if kind == "or":
+        return int(any(results))
+    return sum(results) % 2
 
 
 @dataclass(frozen=True)
@@ -19,45 +134,19 @@ class Function:
 
     text: str
     pins: tuple
-    code: object = field(repr=False, compare=False)
+    tree: tuple = field(repr=False, compare=False)
 
     @classmethod
     def parse(cls, text):
-        words = []
-        pins = []
-        position = 0
-        text = text.strip()
-        if not text:
-            raise FunctionError("empty function")
-        while position < len(text):
-            match = TOKEN.match(text, position)
-            if match is None or match.end() == position:
-                break
-            name, constant, operator = match.groups()
-            position = match.end()
-            if name:
-                if name not in pins:
-                    pins.append(name)
-                words.append(f"bool(v[{name!r}])")
-            elif constant:
-                words.append("True" if constant == "1" else "False")
-            elif operator in OPERATORS:
-                words.append(OPERATORS[operator])
-            elif operator and not operator.isspace():
-                raise FunctionError(f"{text!r}: unknown operator {operator!r}")
-        source = " ".join(words)
-        try:
-            code = compile(source, text, "eval")
-            eval(code, {"__builtins__": {"bool": bool}}, {"v": dict.fromkeys(pins, 0)})
-        except (SyntaxError, TypeError) as error:
-            raise FunctionError(f"{text!r}: {error}") from error
-        return cls(text, tuple(pins), code)
+        parser = Parser(text.strip())
+        tree = parser.parse()
+        return cls(text, tuple(parser.pins), tree)
 
     def __call__(self, values):
         missing = [pin for pin in self.pins if pin not in values]
         if missing:
             raise FunctionError(f"{self.text!r}: no value for {', '.join(missing)}")
-        return int(eval(self.code, {"__builtins__": {"bool": bool}}, {"v": values}))
+        return evaluate(self.tree, values)
 
 
 def states(pins):

@@ -85,36 +85,56 @@ def corner(name, process, vdd, temp, path=None):
     library = header(path)
 
     # check the kit's conditions
-    conditions = library.get_group("operating_conditions")
-    if conditions is None:
-        raise KitError(f"{path}: no operating_conditions")
-    if abs(float(conditions["voltage"]) - vdd) > 1e-6 or abs(float(conditions["temperature"]) - temp) > 1e-6:
-        raise KitError(f"{path}: conditions {conditions['voltage']} V {conditions['temperature']} C, not {vdd} V {temp} C")
+    groups = library.get_groups("operating_conditions")
+    if len(groups) != 1:
+        raise KitError(f"{path}: {len(groups)} operating_conditions groups, not 1")
+    voltage = number(path, "voltage", groups[0]["voltage"])
+    temperature = number(path, "temperature", groups[0]["temperature"])
+    if abs(voltage - vdd) > 1e-6 or abs(temperature - temp) > 1e-6:
+        raise KitError(f"{path}: conditions {voltage:g} V {temperature:g} C, not {vdd:g} V {temp:g} C")
     for unit, value in (("time_unit", "1ns"), ("voltage_unit", "1V"), ("leakage_power_unit", "1pW")):
         if str(library[unit]).strip('"') != value:
             raise KitError(f"{path}: {unit} is {library[unit]}, not {value}")
-    if list(library["capacitive_load_unit"]) != [1, "pf"]:
-        raise KitError(f"{path}: capacitive_load_unit is {library['capacitive_load_unit']}, not (1,pf)")
+    load_unit = library["capacitive_load_unit"]
+    if load_unit is None or [str(part) for part in load_unit] != ["1", "pf"]:
+        raise KitError(f"{path}: capacitive_load_unit is {load_unit}, not (1,pf)")
 
     # read thresholds
-    thresholds = {}
-    for key in THRESHOLDS:
-        if library[key] is None:
-            raise KitError(f"{path}: no {key}")
-        thresholds[key] = float(library[key])
+    thresholds = {key: number(path, key, library[key]) for key in THRESHOLDS}
 
     # read the delay template's index
-    template = None
-    for group in library.get_groups("lu_table_template"):
-        if group.args and str(group.args[0]) == TEMPLATE:
-            template = group
-    if template is None:
-        raise KitError(f"{path}: no lu_table_template {TEMPLATE}")
+    templates = [group for group in library.get_groups("lu_table_template") if group.args and str(group.args[0]) == TEMPLATE]
+    if len(templates) != 1:
+        raise KitError(f"{path}: {len(templates)} lu_table_templates {TEMPLATE}, not 1")
+    template = templates[0]
     if str(template["variable_1"]) != "input_net_transition" or str(template["variable_2"]) != "total_output_net_capacitance":
         raise KitError(f"{path}: {TEMPLATE} has variables {template['variable_1']}, {template['variable_2']}")
-    slews = [float(value) for value in template.get_array("index_1")[0]]
-    loads = [float(value) for value in template.get_array("index_2")[0]]
+    slews = index(path, template, "index_1")
+    loads = index(path, template, "index_2")
     return Corner(name, process, vdd, temp, slews, loads, thresholds, path)
+
+
+def number(path, key, value):
+    """A Liberty value that must be a number."""
+    if value is None:
+        raise KitError(f"{path}: no {key}")
+    try:
+        return float(str(value).strip('"'))
+    except ValueError:
+        raise KitError(f"{path}: {key} is {value}, not a number") from None
+
+
+def index(path, template, key):
+    """A template's index as increasing numbers."""
+    if template[key] is None:
+        raise KitError(f"{path}: {TEMPLATE} has no {key}")
+    try:
+        values = [float(value) for value in template.get_array(key)[0]]
+    except (ValueError, TypeError, IndexError) as error:
+        raise KitError(f"{path}: {TEMPLATE} {key} is not a list of numbers ({error})") from None
+    if not values or any(later <= earlier for earlier, later in zip(values, values[1:])):
+        raise KitError(f"{path}: {TEMPLATE} {key} does not increase: {values}")
+    return values
 
 
 def models(process):
