@@ -103,8 +103,10 @@ Findings of the design review
      - Choose the slowest side state once per arc from two table corners, run
        one batched ngspice process per table, and budget every stage on
        2 cores.
-     - CI's stage timings on every landing
-     - later. Characterisation is not built.
+     - CI's stage timings on every landing. ``doc/characterisation.md``
+       gives the core-minutes of the run that wrote the committed Liberty.
+     - done. Each table is one ngspice process with one transient per
+       point, after probes of every candidate state at two table corners.
    * - DR-8
      - Swapping only the A0 and A1 labels of mux2_1 gives a positive cycle,
        so the build fails and the fault is never caught by the check it aims
@@ -113,8 +115,9 @@ Findings of the design review
      - The fault patch swaps the names in the source and in the settings
        together, so only the labels move. Every error path removes the output
        GDS.
-     - ``[[fault]]`` entries for ``lvs`` and ``logic``
-     - later. mux2_1 is drawn, and the swap fault comes with characterisation.
+     - ``[[fault]]`` entries ``mux2_1_swap_source``, ``mux2_1_swap_lvs``
+       and ``mux2_1_swap_logic``
+     - done, with a changed plan: see "The mux2_1 swap faults" below.
    * - DR-9
      - Sign-off does not simulate ``three_state_disable`` tables, so a factor
        of 2 or swapped edges there would pass unseen.
@@ -122,8 +125,9 @@ Findings of the design review
      - The disable delay is the project's own measurement, defined in
        ``doc/characterisation.md`` and compared at one point with an RC
        estimate. The tri-state output capacitance gets an AC cross-check.
-     - unit tests of both cross-checks
-     - later
+     - ``tests/test_char_crosscheck.py``, which also sets the inverter's
+       table against a plain deck
+     - done
    * - DR-10
      - A pin that covers only its track crossing can be 0.16 um wide, but a
        Via1 needs 0.21 by 0.29 um of Metal1. In inv_1 that landing would sit
@@ -463,3 +467,36 @@ while four central cells and the cells of use case 2 were listed without
 layouts, ``drc`` stood open and the Cnt.c fault was reported as not caught,
 although inv_1 and the tap failed Cnt.c under it. With every listed cell
 drawn, the same fault was caught.
+
+The mux2_1 swap faults
+======================
+
+The plan of DR-8 no longer holds as written. Since the compactor compares each
+source with its schematic before it compacts, the patch that swaps A0 and A1 in
+the source and the settings together stops the build with "source label A0
+lies on the net that the schematic calls A1". No GDS is written, so sign-off's
+``lvs`` and ``logic`` would see a missing layout, which is no catch. The
+compactor's check is right and stays.
+
+The swap is therefore planted twice:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Fault
+     - What is planted
+     - Must fail
+   * - ``mux2_1_swap_source``
+     - ``tests/faults/mux2_1_swap.patch`` swaps the names in the source and
+       the settings
+     - ``make cells``, which must print the message above (the project's own
+       check)
+   * - ``mux2_1_swap_lvs``
+     - ``tests/faults/mux2_1_swap_labels.py`` swaps the A0 and A1 label texts
+       in the built GDS of mux2_1, geometry unchanged
+     - ``lvs``
+   * - ``mux2_1_swap_logic``
+     - the same script
+     - ``logic``
+

@@ -4,7 +4,7 @@ sable-retarget migrates standard cells into IHP SG13G2 by layout compaction, in 
 
 ## Cells
 
-The library holds the central cells of the first use case. Each passes sign-off's `drc`, `abutment`, `lvs`, `pex`, `lef`, `original` and `logic` checks and meets its area goal, which is the area of the kit's cell of the same function. Widths, areas and wiring capacitances are the figures of `signoff run signoff/sable8t.toml` on the landing that added this table.
+The library holds the central cells of the first use case. Each passes sign-off's `drc`, `abutment`, `lvs`, `pex`, `lef`, `original`, `logic`, `liberty` and `arcs` checks and meets its area goal, which is the area of the kit's cell of the same function. Widths, areas and wiring capacitances are the figures of `signoff run signoff/sable8t.toml` on the landing that added this table.
 
 | Cell | Function | Ports | Width (um) | Area (um2) | Goal (um2) | Wiring (fF) |
 |---|---|---|---|---|---|---|
@@ -18,6 +18,8 @@ The library holds the central cells of the first use case. Each passes sign-off'
 
 Every cell also has the VDD and VSS rails. The cells are tapless, so a row needs a `sable8t_tap` within the kit's latch-up distance.
 
+Liberty files for the typical (tt, 1.20 V, 25 C) and slow (ss, 1.08 V, 125 C) corners are in `lib/`, from the project's own ngspice runs on the extracted cells, and the Verilog models in `verilog/` take their delays from the typical one. `doc/characterisation.md` defines each figure, and `doc/compare.md` sets every cell against the kit's nearest one.
+
 ## Set-up and build
 
 You need a machine with the tools below. Then build every cell with
@@ -26,7 +28,7 @@ You need a machine with the tools below. Then build every cell with
 make
 ```
 
-The first run creates a Python 3.12 environment in `.venv` with uv and installs the pinned packages of `pyproject.toml`. The build writes GDS to `build/gds/`, LEF to `build/lef/` and a compaction report per cell to `build/report/`. It never writes into the committed views. Run `make views` to copy a fresh build over `lef/` when you mean to change them.
+The first run creates a Python 3.12 environment in `.venv` with uv and installs the pinned packages of `pyproject.toml`. The build writes GDS to `build/gds/`, LEF to `build/lef/` and a compaction report per cell to `build/report/`, then extracts the cells with `signoff extract` and characterises them into `build/lib/` and `build/verilog/`. It never writes into the committed views. Run `make views` to copy a fresh build over `lef/`, `lib/` and `verilog/` when you mean to change them. Use `make cells` to build only the layouts.
 
 To retarget one cell by itself:
 
@@ -42,9 +44,17 @@ Before it compacts, the command compares the source with the cell's schematic in
 make test
 ```
 
-This builds the cells, runs pytest and then `signoff run signoff/sable8t.toml`, printing the time of each stage. `.ci/run` installs the Debian packages it needs and calls the same command.
+This builds the cells, extracts and characterises them, runs pytest and then `signoff run signoff/sable8t.toml`, printing the time of each stage. `.ci/run` installs the Debian packages it needs and calls the same command.
 
-The run also plants two faults in a copy of the compactor, from the deliberate test bug patches in `tests/faults/`. One drops the diagonal-shadow spacing arcs and the other halves the Cnt.c enclosure. Each must make `drc` fail on the cells it builds.
+The run also plants five faults in copies of the project, from the deliberate test bugs in `tests/faults/`.
+
+| Fault | What is planted | Must fail |
+|---|---|---|
+| `committed_lef` | a committed LEF that differs from the built one | `rebuilt` |
+| `diagonal_shadow` | the compactor drops the diagonal-shadow spacing arcs | `drc` |
+| `contact_enclosure` | the compactor halves the Cnt.c enclosure | `drc` |
+| `mux2_1_swap_source` | A0 and A1 of mux2_1 swapped in its source and settings | `make cells`, by the compactor's source check |
+| `mux2_1_swap_lvs`, `mux2_1_swap_logic` | A0 and A1 label texts swapped in the built GDS of mux2_1 | `lvs`, `logic` |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means the library is signed off. While items of the mission are not built yet, the run ends `SIGNOFF OPEN`, and every open item stands with its reason in `signoff/pending`, which CI prints.
 
@@ -54,7 +64,9 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means the library is signe
 |---|---|
 | `signoff` | the project's sign-off: the kit's DRC, LVS, extraction, abutment, LEF and Liberty checks |
 | IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | rule values, layer numbers, models, DRC deck |
-| KLayout, Magic, Netgen, ngspice | run by `signoff` |
+| KLayout, Magic, Netgen | run by `signoff` |
+| ngspice | characterisation, and `signoff` |
+| Icarus Verilog | the tests of the generated Verilog models |
 | Python 3.12 (pyenv), uv | the package environment; `mk/env.mk` installs uv |
 | GNU make, rsync | the build and the lock copy |
 
@@ -63,11 +75,12 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means the library is signe
 | Path | Contents |
 |---|---|
 | `retarget/` | the compactor |
+| `char/` | characterisation, the Liberty and Verilog writers and the comparison with the kit |
 | `rules/sg13g2.rules` | rule table in TECHMIG edge notation, see `doc/rules.md` |
 | `rows/sable8t.toml` | row template, see `doc/row.md` |
 | `source/` | source cells (`CELL.cif`) and their settings (`CELL.toml`) |
 | `cells/` | schematics, written from the circuit |
-| `verilog/`, `lef/` | committed views |
+| `verilog/`, `lef/`, `lib/` | committed views |
 | `platform/` | the row's SITE and track file |
 | `signoff/` | the locked limits, the configuration and `pending` |
 | `tests/` | pytest, with inputs in `tests/cases/` |
