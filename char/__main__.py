@@ -10,8 +10,8 @@ import tomllib
 from pathlib import Path
 
 from char import kit, ngspice
-from char.deck import DeckError
-from char.function import Function, FunctionError, states, when_of
+from char.deck import DeckError, ports_of
+from char.function import FunctionError, when_of
 from char.liberty import CellView, PowerGroup, TimingGroup, write
 from char.measure import Cell, Characterise, MeasureError
 
@@ -50,8 +50,6 @@ def describe(name, descriptions, netlist):
     entry = descriptions[name]
     if "reason" in entry:
         return Cell(name, [], {}, {}, entry["reason"])
-    from char.deck import ports_of
-
     ports = [port for port in ports_of(netlist, name) if port not in ("VDD", "VSS")]
     outputs = dict(entry.get("outputs", {}))
     for output in outputs:

@@ -52,7 +52,7 @@ def key_of(state):
 
 
 class Characterise:
-    """Decks and figures for one cell at one corner; run() takes a job runner."""
+    """Decks for one cell at one corner, and the figures taken from their runs."""
 
     def __init__(self, cell, netlist, corner, folder):
         self.cell = cell

@@ -34,7 +34,7 @@ The input is a straight ramp from rail to rail whose 20 % to 80 % time is the ta
 |---|---|
 | Delay | Input crossing 50 % of the supply to output crossing 50 %. |
 | Slew | Output 20 % to 80 % time (the kit's derating is 1). |
-| Internal energy | Energy drawn from all sources from the start of the input edge to the start of the next edge, less the leakage over that time (the supply current at its end), less C·VDD² of the load when the output rises. In `rise_power` or `fall_power` by the output's edge, in pJ. |
+| Internal energy | Energy drawn from the supply from the start of the input edge to the start of the next edge, less the leakage over that time (the supply current at its end), less C·VDD² of the load when the output rises. In `rise_power` or `fall_power` by the output's edge, in pJ. |
 | Input capacitance | Charge that the input source delivers over an edge, divided by the supply. `rise_capacitance` and `fall_capacitance` are the means over all table points of the pin's arcs, the range gives the least and the greatest, and `capacitance` is the mean of the two. |
 | Leakage | Power drawn from the supply and from every input held high, at an operating point, for each input state. `cell_leakage_power` is the mean of the states. |
 | Three-state enable | The output is held at the rail opposite to its new value by a 1 S pull, which is released 20 ps before the enable edge starts. Delay and slew then follow the definitions above. |
