@@ -5,12 +5,12 @@ and the second load of each table, index (1, 1) counting from 0.
 """
 
 import argparse
-import re
 import sys
 from collections import defaultdict
 from pathlib import Path
 
 from . import reader
+from .function import Function, FunctionError
 from .reader import LibertyError
 
 SLEW_INDEX = 1
@@ -31,74 +31,36 @@ KINDS = {
 
 def expression(function, inputs, place):
     """A Liberty boolean function as a Verilog expression over the given inputs."""
-    tokens = re.findall(r"[A-Za-z_]\w*|\d+|\S", function)
-    position = 0
-
-    def peek():
-        return tokens[position] if position < len(tokens) else None
-
-    def take():
-        nonlocal position
-        position += 1
-        return tokens[position - 1]
-
-    def fail(reason):
-        raise LibertyError(f"{place}: cannot translate function {function!r}: {reason}")
-
-    def wrap(term, operator):
-        text, kind = term
-        return text if kind in ("atom", operator) else f"({text})"
-
-    def binary(operators, operator, inner, juxtaposed=False):
-        terms = [inner()]
-        while peek() in operators or (juxtaposed and peek() is not None and (peek() in "(!" or re.match(r"\w", peek()))):
-            if peek() in operators:
-                take()
-            terms.append(inner())
-        if len(terms) == 1:
-            return terms[0]
-        return f" {operator} ".join(wrap(term, operator) for term in terms), operator
-
-    # Liberty binds ! and ' first, then ^, then & (or * or a space), then | (or +)
-    def primary():
-        token = take() if peek() is not None else fail("it ends early")
-        if token == "(":
-            term = either()
-            if peek() != ")":
-                fail("a parenthesis is not closed")
-            take()
-            term = (term[0], "atom") if term[1] == "atom" else (f"({term[0]})", "atom")
-        elif token == "!":
-            term = primary()
-            term = (f"~{wrap(term, 'atom')}", "atom")
-        elif token in ("0", "1"):
-            term = (f"1'b{token}", "atom")
-        elif re.fullmatch(r"[A-Za-z_]\w*", token):
-            if token not in inputs:
-                fail(f"{token} is not an input of the cell")
-            term = (token, "atom")
-        else:
-            fail(f"unexpected {token!r}")
-        while peek() == "'":
-            take()
-            term = (f"~{wrap(term, 'atom')}", "atom")
-        return term
-
-    def exclusive():
-        return binary(("^",), "^", primary)
-
-    def both():
-        return binary(("&", "*"), "&", exclusive, juxtaposed=True)
-
-    def either():
-        return binary(("|", "+"), "|", both)
-
-    if not tokens:
-        fail("it is empty")
-    text, _ = either()
-    if position != len(tokens):
-        fail(f"unexpected {tokens[position]!r}")
+    try:
+        parsed = Function.parse(function)
+    except FunctionError as error:
+        raise LibertyError(f"{place}: cannot translate function {function!r}: {error}") from None
+    for pin in parsed.pins:
+        if pin not in inputs:
+            raise LibertyError(f"{place}: cannot translate function {function!r}: {pin} is not an input of the cell")
+    text, _ = render(parsed.tree)
     return text
+
+
+OPERATORS = {"and": "&", "or": "|", "xor": "^"}
+
+
+def render(tree):
+    """Verilog text of a parsed function, with parentheses only where precedence needs them."""
+    kind, content = tree
+    if kind == "pin":
+        return content, "atom"
+    if kind == "constant":
+        return f"1'b{content}", "atom"
+    if kind == "not":
+        return f"~{wrap(render(content[0]), 'atom')}", "atom"
+    operator = OPERATORS[kind]
+    return f" {operator} ".join(wrap(render(branch), kind) for branch in content), kind
+
+
+def wrap(term, kind):
+    text, inner = term
+    return text if inner in ("atom", kind) else f"({text})"
 
 
 def delay_text(value):
