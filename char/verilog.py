@@ -64,7 +64,8 @@ def wrap(term, kind):
 
 
 def delay_text(value):
-    return f"{value:.6f}".rstrip("0").rstrip(".") or "0"
+    """Nanoseconds to the picosecond, the models' time precision, so that a rebuild on another host gives the same text."""
+    return f"{value:.3f}".rstrip("0").rstrip(".") or "0"
 
 
 def edge_delay(library, groups, kind, place):

@@ -11,8 +11,8 @@ module sable8t_einvn_1 (A, TE_B, Z);
   assign Z = TE_B ? 1'bz : ~A;
 
   specify
-    (A => Z) = (0.215951, 0.1624);
-    (TE_B => Z) = (0.198492, 0.176111, 0.036961, 0.198492, 0.030114, 0.176111);
+    (A => Z) = (0.216, 0.162);
+    (TE_B => Z) = (0.198, 0.176, 0.037, 0.198, 0.03, 0.176);
   endspecify
 endmodule
 `endcelldefine

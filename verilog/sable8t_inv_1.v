@@ -9,7 +9,7 @@ module sable8t_inv_1 (A, Y);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.115199, 0.102726);
+    (A => Y) = (0.115, 0.103);
   endspecify
 endmodule
 `endcelldefine

@@ -12,9 +12,9 @@ module sable8t_mux2_1 (A0, A1, S, X);
   assign X = (~S & A0) | (S & A1);
 
   specify
-    (A0 => X) = (0.169488, 0.150969);
-    (A1 => X) = (0.17009, 0.148505);
-    (S => X) = (0.195628, 0.178606);
+    (A0 => X) = (0.169, 0.151);
+    (A1 => X) = (0.17, 0.149);
+    (S => X) = (0.196, 0.179);
   endspecify
 endmodule
 `endcelldefine
