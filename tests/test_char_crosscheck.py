@@ -104,7 +104,7 @@ def test_output_capacitance_against_ac(tmp_path, library):
     assert abs(table / measured - 1) < 0.1
 
 
-# three-state disable: a hand RC estimate at the largest load, where the pull's RC dominates
+# three-state disable: hand RC estimates at the largest load, where the pull's RC dominates
 def test_disable_delay_against_rc(library, corner):
     cell = cell_of(library, "sable8t_einvn_1")
     pin = pin_of(cell, "Z")
@@ -116,6 +116,13 @@ def test_disable_delay_against_rc(library, corner):
         delay = value(group, table, 0, len(corner.loads) - 1)
         print(f"disable {table}: Liberty {delay * 1e3:.1f} ps, RC estimate {estimate * 1e3:.1f} ps")
         assert abs(delay / estimate - 1) < 0.1
+
+    # the transition is the pull's RC between the slew thresholds, 80 % to 20 % of the way
+    span = decks.PULL_KOHM * 1e3 * (load + capacitance) * 1e-12 * math.log(0.8 / 0.2) * 1e9
+    for table in ("rise_transition", "fall_transition"):
+        slew = value(group, table, 0, len(corner.loads) - 1)
+        print(f"disable {table}: Liberty {slew * 1e3:.1f} ps, RC estimate {span * 1e3:.1f} ps")
+        assert abs(slew / span - 1) < 0.1
 
     # the enable arc from the same pin is far slower at this load
     enable = timing_of(pin, "TE_B", "three_state_enable")

@@ -49,13 +49,15 @@ The tap and the filler have no logic. Their Liberty cells carry the area, the le
 
 ## Checks
 
-The sign-off's `arcs` check simulates again one point of each delay and slew table, the pin capacitances, three leakage states and one energy per output. It does not simulate the three-state disable tables or the three-state output's capacitance. Those two figures are the project's own, and the tests in `tests/test_char_crosscheck.py` compare each with a second method. The inverter's table is also set against a plain deck written apart from `char/`.
+The sign-off's `arcs` check simulates again one point of each delay and slew table, the pin capacitances, three leakage states and one energy per output. It does not simulate the three-state disable tables or the three-state output's capacitance. Those figures are the project's own, and the tests in `tests/test_char_crosscheck.py` compare each with a second method. The inverter's table is also set against a plain deck written apart from `char/`.
 
 | Figure | Second method | Limit | Liberty | Second method |
 |---|---|---|---|---|
 | `sable8t_einvn_1` Z capacitance, driver off | AC analysis at 1 MHz, Z biased at half the supply | 10 % | 1.936 fF | 1.920 fF |
 | `sable8t_einvn_1` disable `cell_rise` at 0.0186 ns, 0.3 pF | R·(C_load + C_Z)·ln(1/0.9) with R = 10 kΩ | 10 % | 322.3 ps | 318.1 ps |
 | `sable8t_einvn_1` disable `cell_fall`, same point | same estimate | 10 % | 319.6 ps | 318.1 ps |
+| `sable8t_einvn_1` disable `rise_transition`, same point | R·(C_load + C_Z)·ln 4 | 10 % | 4185.7 ps | 4185.7 ps |
+| `sable8t_einvn_1` disable `fall_transition`, same point | same estimate | 10 % | 4185.5 ps | 4185.7 ps |
 | `sable8t_inv_1` `cell_rise` at 0.174 ns, 0.0648 pF | a plain deck | 2 % | 263.17 ps | 263.10 ps |
 | `sable8t_inv_1` `cell_fall`, same point | a plain deck | 2 % | 228.87 ps | 229.03 ps |
 
