@@ -24,7 +24,7 @@ Characterisation runs in two rounds:
 1. Every candidate side state of every arc is run at two corners of the table, the first slew with the first load and the last slew with the last load. For each output edge, the state with the larger sum of the two delays is the slowest, and the first of equal sums is kept. The same runs set how long each edge is left to settle.
 2. One ngspice process then measures the whole table for that state, one transient per point, with `alterparam` and `reset` between points.
 
-On this machine, `make lib JOBS=6` made 24 probe runs and 38 table, leakage and capacitance runs in 2 min 23 s of wall time and 11.9 core-minutes (the run of 2026-12-20 that wrote the committed files). On two cores you should expect about 6 minutes.
+On this machine, `make lib JOBS=6` made 24 probe runs and 38 table, leakage and capacitance runs in 2 min 23 s of wall time and 11.9 core-minutes (the run of 2026-12-20 that wrote the committed files). In a CI run held to two cores (`taskset -c 0,1 .ci/run`, the same day), the stage took 7 min 8 s, and the whole of `make test` 13 min 10 s.
 
 ## Definitions
 
