@@ -4,7 +4,7 @@ import os
 from dataclasses import dataclass
 from pathlib import Path
 
-from liberty.parser import parse_liberty
+from char import reader
 
 KIT = "ihp-sg13g2"
 TEMPLATE = "TIMING_DELAY_7x7ds1"
@@ -74,67 +74,55 @@ def header(path):
     if end < 0:
         raise KitError(f"{path}: no cell group")
     try:
-        return parse_liberty(text[:end] + "\n}\n")
-    except Exception as error:
-        raise KitError(f"{path}: unreadable Liberty header ({error})") from error
+        return reader.parse(text[:end] + "\n}\n", path)
+    except reader.LibertyError as error:
+        raise KitError(str(error)) from None
 
 
 def corner(name, process, vdd, temp, path=None):
     """A corner with the kit's table index and thresholds for it."""
     path = Path(path) if path else liberty_path(name)
     library = header(path)
+    try:
+        return read_corner(name, process, vdd, temp, path, library)
+    except reader.LibertyError as error:
+        raise KitError(str(error)) from None
 
-    # check the kit's conditions
+
+def read_corner(name, process, vdd, temp, path, library):
+    # check the kit's conditions and units
     groups = library.get_groups("operating_conditions")
     if len(groups) != 1:
         raise KitError(f"{path}: {len(groups)} operating_conditions groups, not 1")
-    voltage = number(path, "voltage", groups[0]["voltage"])
-    temperature = number(path, "temperature", groups[0]["temperature"])
+    voltage = reader.number(groups[0], "voltage", f"{path}: operating_conditions")
+    temperature = reader.number(groups[0], "temperature", f"{path}: operating_conditions")
     if abs(voltage - vdd) > 1e-6 or abs(temperature - temp) > 1e-6:
         raise KitError(f"{path}: conditions {voltage:g} V {temperature:g} C, not {vdd:g} V {temp:g} C")
-    for unit, value in (("time_unit", "1ns"), ("voltage_unit", "1V"), ("leakage_power_unit", "1pW")):
-        if str(library[unit]).strip('"') != value:
-            raise KitError(f"{path}: {unit} is {library[unit]}, not {value}")
-    load_unit = library["capacitive_load_unit"]
-    if load_unit is None or [str(part) for part in load_unit] != ["1", "pf"]:
-        raise KitError(f"{path}: capacitive_load_unit is {load_unit}, not (1,pf)")
+    reader.check_units(library, reader.UNITS)
 
     # read thresholds
-    thresholds = {key: number(path, key, library[key]) for key in THRESHOLDS}
+    thresholds = {key: reader.number(library, key, str(path)) for key in THRESHOLDS}
 
     # read the delay template's index
-    templates = [group for group in library.get_groups("lu_table_template") if group.args and str(group.args[0]) == TEMPLATE]
+    templates = [group for group in library.get_groups("lu_table_template") if group.args and reader.text(group.args[0]) == TEMPLATE]
     if len(templates) != 1:
         raise KitError(f"{path}: {len(templates)} lu_table_templates {TEMPLATE}, not 1")
     template = templates[0]
     if str(template["variable_1"]) != "input_net_transition" or str(template["variable_2"]) != "total_output_net_capacitance":
         raise KitError(f"{path}: {TEMPLATE} has variables {template['variable_1']}, {template['variable_2']}")
-    slews = index(path, template, "index_1")
-    loads = index(path, template, "index_2")
+    slews, loads = (index(path, template, key) for key in ("index_1", "index_2"))
     return Corner(name, process, vdd, temp, slews, loads, thresholds, path)
 
 
-def number(path, key, value):
-    """A Liberty value that must be a number."""
-    if value is None:
-        raise KitError(f"{path}: no {key}")
-    try:
-        return float(str(value).strip('"'))
-    except ValueError:
-        raise KitError(f"{path}: {key} is {value}, not a number") from None
-
-
 def index(path, template, key):
-    """A template's index as increasing numbers."""
-    if template[key] is None:
+    """A template's index as one list of increasing numbers."""
+    place = f"{path}: {TEMPLATE} {key}"
+    if template.get(key) is None:
         raise KitError(f"{path}: {TEMPLATE} has no {key}")
-    try:
-        values = [float(value) for value in template.get_array(key)[0]]
-    except (ValueError, TypeError, IndexError) as error:
-        raise KitError(f"{path}: {TEMPLATE} {key} is not a list of numbers ({error})") from None
-    if not values or any(later <= earlier for earlier, later in zip(values, values[1:])):
-        raise KitError(f"{path}: {TEMPLATE} {key} does not increase: {values}")
-    return values
+    rows = reader.numbers(template[key], place)
+    if len(rows) != 1 or not rows[0] or any(later <= earlier for earlier, later in zip(rows[0], rows[0][1:])):
+        raise KitError(f"{place} is not one increasing list: {rows}")
+    return rows[0]
 
 
 def models(process):

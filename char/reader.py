@@ -67,8 +67,14 @@ def read(path, cells=None):
     if cells is not None:
         wanted = set(cells)
         parser.set_cell_name_filter(lambda name: text(name) in wanted)
+    return parse(path.read_text(errors="replace"), path, parser)
+
+
+def parse(source, path, parser=None):
+    """The library group of Liberty text read from path."""
+    parser = parser or LibertyParser()
     try:
-        library = parser.parse_liberty(path.read_text(errors="replace"))
+        library = parser.parse_liberty(source)
     except Exception as error:
         # the parser counts lines from 0
         line = getattr(error, "line_num", None)
