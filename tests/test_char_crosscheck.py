@@ -1,15 +1,13 @@
 """Characterisation figures against a second method."""
 
 import math
-import os
-import subprocess
 from pathlib import Path
 
 import pytest
 from liberty.parser import parse_liberty
 
 from char import deck as decks
-from char import kit
+from char import kit, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNER = "typ_1p20V_25C"
@@ -57,19 +55,8 @@ def value(group, table, row, column):
 
 
 def simulate(tmp_path, text, names):
-    """Run a plain deck with one thread and return its 'name = number' lines."""
-    (tmp_path / ".spiceinit").write_text(kit.spiceinit())
-    (tmp_path / "deck.sp").write_text(text)
-    environment = dict(os.environ, HOME=str(tmp_path), OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, env=environment, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
-    found = {}
-    for line in done.stdout.splitlines():
-        words = line.split()
-        if len(words) >= 3 and words[0] in names and words[1] == "=":
-            found[words[0]] = float(words[2])
-    assert set(found) == set(names), f"missing {set(names) - set(found)}\n{done.stdout[-2000:]}"
-    return found
+    """Run a plain deck with the characteriser's runner, which refuses errors and missing figures."""
+    return ngspice.run(text, tmp_path, names)
 
 
 def header(title):
