@@ -97,8 +97,15 @@ class Deck:
 
     def run(self, values, stop, measures):
         """One transient with these parameter values, ns and pF, and its measures."""
-        self.runs.append((values, stop, measures))
-        self.names += [name for name, _ in measures]
+        step = max(0.001, min(0.05, values.get("ramp", 0.0) / STEPS_PER_RAMP))
+        lines = [f"tran {ns(step / 10)} {ns(stop)} 0 {ns(step)}"]
+        lines += [f"meas tran {name} {text}" for name, text in measures]
+        self.analysis(values, lines, [name for name, _ in measures])
+
+    def analysis(self, values, lines, names):
+        """Control lines run after setting the parameters, and the figures they print."""
+        self.runs.append((values, lines))
+        self.names += names
 
     def text(self):
         if not self.runs:
@@ -106,17 +113,15 @@ class Deck:
         corner = self.corner
         head = [f"* {self.title}"] + kit.models(corner.process)
         head += [f".temp {corner.temp:g}", f".include \"{Path(self.netlist).resolve()}\"", OPTIONS]
-        defaults = self.runs[0][0]
-        head.append(".param " + " ".join(f"{name}={value}" for name, value in _seconds(defaults).items()))
+        defaults = _seconds(self.runs[0][0])
+        if defaults:
+            head.append(".param " + " ".join(f"{name}={value}" for name, value in defaults.items()))
         control = [".control", "set noaskquit"]
-        for values, stop, measures in self.runs:
+        for values, lines in self.runs:
             for name, value in _seconds(values).items():
                 control.append(f"alterparam {name}={value}")
             control.append("reset")
-            ramp = values.get("ramp", 0.0)
-            step = max(0.001, min(0.05, ramp / STEPS_PER_RAMP))
-            control.append(f"tran {ns(step / 10)} {ns(stop)} 0 {ns(step)}")
-            control += [f"meas tran {name} {text}" for name, text in measures]
+            control += lines
             control.append("destroy all")
         control += ["quit", ".endc"]
         return "\n".join(head + self.lines + control + [".end"]) + "\n"
@@ -240,36 +245,13 @@ def output_capacitance(cell, netlist, corner, title, output, states, slew, windo
 
 
 def leakage(cell, netlist, corner, title, states):
-    """Power drawn from all sources in each static state, by an operating point; returns text and names."""
+    """Power drawn from all sources in each static state, by an operating point per state."""
     deck = Deck(cell, netlist, corner, title)
-    head = [f"* {title}"] + kit.models(corner.process)
-    head += [f".temp {corner.temp:g}", f".include \"{Path(netlist).resolve()}\"", OPTIONS]
-    body = []
-    names = []
-    for index, state in enumerate(states):
-        deck.lines = []
-        deck.instance(state, {}, load=False)
-        for line in deck.lines:
-            for pin, value in state.items():
-                line = line.replace(f"{{lev_{pin}}}", f"{value * corner.vdd:g}")
-            words = line.split()
-            words[0] = f"{words[0]}{index}"
-            words[1:] = [_suffix(word, index) for word in words[1:]]
-            body.append(" ".join(words))
-        names.append(f"leak{index}")
-    control = [".control", "set noaskquit", "op"]
+    deck.instance(dict(states[0]), {}, load=False)
     for index, state in enumerate(states):
         # power from the supply and from every input source held high
-        terms = [f"{corner.vdd:g}*vd{index}#branch"]
-        terms += [f"{value * corner.vdd:g}*vs_{pin}{index}#branch" for pin, value in state.items() if value]
-        control.append(f"let leak{index} = -({' + '.join(terms)})")
-        control.append(f"echo \"leak{index} = $&leak{index}\"")
-    control += ["quit", ".endc"]
-    return "\n".join(head + body + control + [".end"]) + "\n", names
-
-
-def _suffix(word, index):
-    """Node names of one leakage instance, made its own; ground and numbers stay."""
-    if word == "0" or word[0].isdigit() or word[0] in "-." or word.startswith("sable8t_"):
-        return word
-    return f"{word}{index}"
+        terms = [f"{corner.vdd:g}*vd#branch"]
+        terms += [f"{value * corner.vdd:g}*vs_{pin}#branch" for pin, value in state.items() if value]
+        lines = ["op", f"let leak{index} = -({' + '.join(terms)})", f"echo \"leak{index} = $&leak{index}\""]
+        deck.analysis(levels(deck, state), lines, [f"leak{index}"])
+    return deck

@@ -187,8 +187,8 @@ class Characterise:
 
     def leakage_job(self):
         vectors = states(self.cell.inputs)
-        text, names = decks.leakage(self.cell.name, self.netlist, self.corner, self.title("leakage"), vectors)
-        return text, names, vectors
+        deck = decks.leakage(self.cell.name, self.netlist, self.corner, self.title("leakage"), vectors)
+        return deck.text(), deck.names, vectors
 
     def output_capacitance_jobs(self):
         jobs = []
