@@ -4,10 +4,8 @@ import math
 from pathlib import Path
 
 import pytest
-from liberty.parser import parse_liberty
-
 from char import deck as decks
-from char import kit, ngspice
+from char import kit, ngspice, reader
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNER = "typ_1p20V_25C"
@@ -22,7 +20,7 @@ def built(path):
 
 @pytest.fixture(scope="module")
 def library():
-    return parse_liberty(built(LIBERTY).read_text())
+    return reader.read(built(LIBERTY))
 
 
 @pytest.fixture(scope="module")
@@ -31,27 +29,21 @@ def corner():
 
 
 def cell_of(library, name):
-    for cell in library.get_groups("cell"):
-        if str(cell.args[0]) == name:
-            return cell
-    raise AssertionError(f"{name} is not in {LIBERTY.name}")
+    return reader.cell(library, name)
 
 
 def pin_of(cell, name):
-    for pin in cell.get_groups("pin"):
-        if str(pin.args[0]) == name:
-            return pin
-    raise AssertionError(f"no pin {name}")
+    return reader.pins(cell)[name]
 
 
 def timing_of(pin, related, kind):
-    found = [group for group in pin.get_groups("timing") if str(group["related_pin"]).strip(chr(34)) == related and str(group["timing_type"]) == kind]
+    found = [group for group in pin.get_groups("timing") if reader.text(group["related_pin"]) == related and reader.text(group["timing_type"]) == kind]
     assert len(found) == 1, f"{len(found)} timing groups {related} {kind}"
     return found[0]
 
 
-def value(group, table, row, column):
-    return float(group.get_group(table).get_array("values")[row][column])
+def value(library, group, table, row, column):
+    return reader.table(library, group, table, table).entry(row, column)
 
 
 def simulate(tmp_path, text, names):
@@ -100,20 +92,20 @@ def test_disable_delay_against_rc(library, corner):
     load = corner.loads[-1]
     estimate = decks.PULL_KOHM * 1e3 * (load + capacitance) * 1e-12 * math.log(1 / (1 - decks.DISABLE_MOVE)) * 1e9
     for table in ("cell_rise", "cell_fall"):
-        delay = value(group, table, 0, len(corner.loads) - 1)
+        delay = value(library, group, table, 0, len(corner.loads) - 1)
         print(f"disable {table}: Liberty {delay * 1e3:.1f} ps, RC estimate {estimate * 1e3:.1f} ps")
         assert abs(delay / estimate - 1) < 0.1
 
     # the transition is the pull's RC between the slew thresholds, 80 % to 20 % of the way
     span = decks.PULL_KOHM * 1e3 * (load + capacitance) * 1e-12 * math.log(0.8 / 0.2) * 1e9
     for table in ("rise_transition", "fall_transition"):
-        slew = value(group, table, 0, len(corner.loads) - 1)
+        slew = value(library, group, table, 0, len(corner.loads) - 1)
         print(f"disable {table}: Liberty {slew * 1e3:.1f} ps, RC estimate {span * 1e3:.1f} ps")
         assert abs(slew / span - 1) < 0.1
 
     # the enable arc from the same pin is far slower at this load
     enable = timing_of(pin, "TE_B", "three_state_enable")
-    assert value(enable, "cell_rise", 0, len(corner.loads) - 1) > 2 * estimate
+    assert value(library, enable, "cell_rise", 0, len(corner.loads) - 1) > 2 * estimate
 
 
 # inv_1 delay and slew: a plain deck at one table point, both edges
@@ -143,6 +135,6 @@ def test_inverter_against_second_deck(tmp_path, library, corner):
     pairs = {"cell_fall": "fall", "cell_rise": "rise", "fall_transition": "fall_slew", "rise_transition": "rise_slew"}
     for table, name in pairs.items():
         expected = measured[name] * 1e9
-        got = value(group, table, row, column)
+        got = value(library, group, table, row, column)
         print(f"inv_1 {table} at slew {slew} ns, load {load} pF: Liberty {got * 1e3:.2f} ps, second deck {expected * 1e3:.2f} ps")
         assert abs(got / expected - 1) < 0.02
