@@ -7,7 +7,7 @@ import time
 from pathlib import Path
 
 from . import RetargetError, layout, lef, netlist, rules, row as row_module, settings as settings_module, source, tech as tech_module, write
-from .compact import Context, compact
+from .compact import Context, RoundLimit, compact
 from .solve import PositiveCycle
 
 
@@ -20,7 +20,8 @@ def parse(argv):
     parser.add_argument("--out", type=Path, default=Path("build/gds"), help="folder for sable8t_CELL.gds")
     parser.add_argument("--lef", type=Path, default=Path("build/lef"), help="folder for sable8t_CELL.lef")
     parser.add_argument("--report", type=Path, default=Path("build/report"), help="folder for CELL.json")
-    parser.add_argument("--rounds", type=int, default=3)
+    parser.add_argument("--rounds", type=int, default=None,
+                        help="round limit in place of the one the wide-metal states set, for tests and diagnosis")
     return parser.parse_args(argv)
 
 
@@ -50,6 +51,11 @@ def run_cell(path, args, tech, row, rule_list, classes):
         "cell": settings.cell,
         "width_nm": result.width,
         "height_nm": result.height,
+        "rounds": result.rounds,
+        "states": [
+            {"rectangle": rectangle.where(row.lambda_nm), "first": rectangle.first, "final": rectangle.state}
+            for rectangle in result.states
+        ],
         "passes": [vars(item) for item in result.passes],
         "seconds": round(time.monotonic() - started, 2),
     }
@@ -69,6 +75,9 @@ def main(argv=None):
     except PositiveCycle as error:
         print(f"retarget: {error}", file=sys.stderr)
         return 2
+    except RoundLimit as error:
+        print(f"retarget: {error}", file=sys.stderr)
+        return 3
     except RetargetError as error:
         print(f"retarget: {error}", file=sys.stderr)
         return 1

@@ -3,9 +3,10 @@
 from dataclasses import dataclass, field
 
 from . import GRID_NM, RetargetError, constraints, wide
+from .constraints import states
 from .constraints.width import slab_pairs, slabs
 from .graph import SINK, SOURCE, Graph
-from .solve import DETERMINISTIC_LIMIT, Wire, check, longest_path, minimise_wires, wire_cost
+from .solve import DETERMINISTIC_LIMIT, PositiveCycle, Wire, check, longest_path, minimise_wires, wire_cost
 
 # wire costs are kept in micro-ohm
 MICRO_PER_OHM = 1_000_000
@@ -23,6 +24,10 @@ class Context:
     limit: float = DETERMINISTIC_LIMIT
 
 
+class RoundLimit(RetargetError):
+    """Compaction still moved an edge or changed a state in its last allowed round."""
+
+
 @dataclass
 class PassRecord:
     round: int
@@ -37,14 +42,19 @@ class PassRecord:
     wires: int = 0
     cost_before_ohm: float = 0.0
     cost_after_ohm: float = 0.0
+    # wide-metal state changes, each with its rectangle's source box in lambda
+    changes: list = field(default_factory=list)
 
 
 @dataclass
 class Result:
     width: int = 0
     height: int = 0
+    rounds: int = 0
     passes: list = field(default_factory=list)
     graphs: dict = field(default_factory=dict)
+    # rectangles that left their first state
+    states: list = field(default_factory=list)
 
 
 def axis_edges(cell, axis):
@@ -68,6 +78,13 @@ def wire_arcs(cell, axis, sheet):
     across it. Its cost is the sheet resistance over that width, in micro-ohm per nm of length.
     """
     wires = []
+    for polygon, low, high, cost in _wire_pairs(cell, axis, sheet):
+        wires.append(Wire(low.node, high.node, cost, f"{low.name} {high.name}"))
+    return wires
+
+
+def _wire_pairs(cell, axis, sheet):
+    """Each wire's polygon, its two edges and its cost per nm of length."""
     for polygon in cell.polygons:
         resistance = sheet.get(polygon.layer)
         if resistance is None:
@@ -79,9 +96,12 @@ def wire_arcs(cell, axis, sheet):
                 raise RetargetError(f"{polygon.name}: {low.name} and {high.name} share no span")
 
             # round half up, in integers
-            cost = (2 * resistance * MICRO_PER_MILLI + shared) // (2 * shared)
-            wires.append(Wire(low.node, high.node, cost, f"{low.name} {high.name}"))
-    return wires
+            yield polygon, low, high, (2 * resistance * MICRO_PER_MILLI + shared) // (2 * shared)
+
+
+def cell_cost(cell, sheet):
+    """Wire cost of both axes at the present edge positions, in micro-ohm."""
+    return sum(cost * (high.pos - low.pos) for axis in "xy" for _, low, high, cost in _wire_pairs(cell, axis, sheet))
 
 
 def hold_large_areas(cell, axis, context, graph, least):
@@ -112,7 +132,28 @@ def hold_large_areas(cell, axis, context, graph, least):
 
 
 def solve_axis(cell, axis, context):
-    """Solve one pass: least size first, then the size the row fixes, then the least wire cost."""
+    """Solve one pass, changing wide-metal states on positive cycles until it holds.
+
+    Each change moves one rectangle on the cycle to its next state, and no rectangle goes
+    back, so the search ends. A cycle on which no state can change stops the run.
+    """
+    changes = []
+    while True:
+        try:
+            graph, record, size = solve_states(cell, axis, context)
+        except PositiveCycle as cycle:
+            rectangle = states.choose(cycle.cycle)
+            if rectangle is None:
+                raise
+            before, after = rectangle.change()
+            changes.append(f"{rectangle.where(context.row.lambda_nm)}: {before} to {after}")
+            continue
+        record.changes = changes
+        return graph, record, size
+
+
+def solve_states(cell, axis, context):
+    """Solve one pass in the present states: least size, then the size the row fixes, then the least wire cost."""
     if not context.sheet:
         raise RetargetError(f"{cell.name}: no sheet resistances for the wire-length stage")
     graph = build_graph(cell, axis, context)
@@ -138,6 +179,7 @@ def solve_axis(cell, axis, context):
     hold_large_areas(cell, axis, context, graph, least)
     wires = wire_arcs(cell, axis, context.sheet)
     position = minimise_wires(graph, wires, least, context.workers, context.limit)
+    position = keep_or_move(cell, graph, position, size, context)
     before, after = wire_cost(wires, least), wire_cost(wires, position)
     moved = 0
     for edge in graph.edges:
@@ -149,32 +191,86 @@ def solve_axis(cell, axis, context):
     return graph, record, size
 
 
-def compact(cell, context, rounds=3):
+def keep_or_move(cell, graph, position, size, context):
+    """Take the new positions only where the present ones break a rule or cost more in all.
+
+    Each pass lowers the wire cost of its own axis with the other axis frozen, and the
+    widths of one axis's wires are lengths in the other. Alone, that let tielo swap two
+    layouts 5 nm apart in every round and never settle. Held to a strictly lower cost of
+    both axes, the passes only descend once the layout is legal. The area floors are left
+    out of the test, because they are a bound that the stage keeps, not a rule.
+    """
+    present = [0, size] + [edge.pos for edge in graph.edges]
+    arcs = [arc for arc in check(graph, present) if arc.note != "area floor"]
+    if arcs or under_area(cell, context.rules):
+        return position
+    sheet = context.sheet
+    before = cell_cost(cell, sheet)
+    for edge in graph.edges:
+        edge.pos = position[edge.node]
+    after = cell_cost(cell, sheet)
+    for edge in graph.edges:
+        edge.pos = present[edge.node]
+    return position if after < before else present
+
+
+def round_limit(cell, context):
+    """One round for each state change that can happen, and two more.
+
+    No rectangle changes more than twice. A round that changes a state is followed by at
+    least one more, because the change needs a pass of the other axis to take effect.
+    """
+    states.start(cell, context.rules)
+    return 2 * len(states.changeable(cell)) + 2
+
+
+def compact(cell, context, rounds=None):
+    """Alternate x and y passes until a round moves no edge and changes no state.
+
+    rounds, where given, takes the place of the limit that the state bound sets. Reaching
+    the limit raises RoundLimit.
+    """
     result = Result()
-    for number in range(1, rounds + 1):
-        moved = 0
+    limit = round_limit(cell, context) if rounds is None else rounds
+    if limit < 1:
+        raise RetargetError(f"{cell.name}: a round limit of {limit} allows no pass")
+    for number in range(1, limit + 1):
+        moved = changed = 0
         for axis in ("x", "y"):
             graph, record, size = solve_axis(cell, axis, context)
             record.round = number
             result.passes.append(record)
             result.graphs[axis] = graph
             moved += record.moved
+            changed += len(record.changes)
             if axis == "x":
                 result.width = size
             else:
                 result.height = size
-        if moved == 0:
+        result.rounds = number
+        if moved == 0 and changed == 0:
             break
+    else:
+        raise RoundLimit(f"{cell.name}: compaction still moved {moved} edges and changed {changed} states in round {limit}, its last")
+    result.states = [rectangle for rectangle in states.rectangles(cell) if rectangle.state != rectangle.first]
     verify(cell, context)
     return result
 
 
+def under_area(cell, rules):
+    """Lines naming each polygon under its area rule at the present positions."""
+    lines = []
+    for polygon in cell.polygons:
+        for rule in rules:
+            if rule.kind == "area" and rule.first in polygon.classes and polygon.area() < round(rule.area_um2 * 1e6):
+                lines.append(f"{polygon.name} has {polygon.area() / 1e6} um2, under {rule.name}")
+    return lines
+
+
 def verify(cell, context):
     """Generate both graphs again on the final layout, check every arc, area rule and wide-metal rule."""
-    for polygon in cell.polygons:
-        for rule in context.rules:
-            if rule.kind == "area" and rule.first in polygon.classes and polygon.area() < round(rule.area_um2 * 1e6):
-                raise RetargetError(f"{cell.name}: {polygon.name} has {polygon.area() / 1e6} um2, under {rule.name}")
+    for line in under_area(cell, context.rules)[:1]:
+        raise RetargetError(f"{cell.name}: {line}")
     for axis in ("x", "y"):
         graph = build_graph(cell, axis, context)
         size = context.width if axis == "x" else context.row.height

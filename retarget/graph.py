@@ -13,6 +13,8 @@ class Arc:
     weight: int
     kind: str
     note: str
+    # rectangles whose wide-metal state could lift or ease the arc
+    owners: tuple = ()
 
 
 class Graph:
@@ -29,7 +31,7 @@ class Graph:
     def __len__(self):
         return len(self.names)
 
-    def add(self, tail, head, weight, kind, note=""):
+    def add(self, tail, head, weight, kind, note="", owners=()):
         tail = tail if isinstance(tail, int) else tail.node
         head = head if isinstance(head, int) else head.node
         if tail == head:
@@ -39,7 +41,7 @@ class Graph:
         key = (tail, head)
         current = self.arcs.get(key)
         if current is None or weight > current.weight:
-            self.arcs[key] = Arc(tail, head, weight, kind, note)
+            self.arcs[key] = Arc(tail, head, weight, kind, note, owners)
 
     def equal(self, first, second, distance, kind, note=""):
         """Hold second - first == distance."""

@@ -20,8 +20,10 @@ X_AFTER = {"user": 9, "width": 5, "margin": 6, "narrow": 3, "space": 2}
 
 # y graph: the cell size and four rail-edge arcs per rail, the rails' width arcs,
 # an area arc for each strap (M1.d over 0.4 um asks 0.225 um, more than M1.a),
-# bottom and top margins of each strap, and M1.e from the lower rail to each
-# strap, from each strap to the upper rail and from rail to rail.
+# bottom and top margins of each strap, M1.b from the lower rail to each strap
+# and from each strap to the upper rail, and M1.e from rail to rail. A strap's
+# ends face the wide rails over its width, which its narrow state holds at
+# 0.3 um, so their run cannot pass M1.e's 1.0 um.
 Y_BEFORE = {"user": 9, "width": 2, "area": 3, "margin": 6, "space": 7}
 
 # The triangle test removes both rail widths and the rail-to-rail space, which
@@ -43,6 +45,12 @@ def kinds(graph):
     return dict(Counter(arc.kind for arc in graph.arc_list()))
 
 
+def test_rail_spaces(cases, tech, row, rule_table):
+    graph = graphs(cases, tech, row, rule_table)["y"]
+    notes = Counter(arc.note for arc in graph.arc_list() if arc.kind == "space")
+    assert notes == {"M1.b": 6, "M1.e": 1}
+
+
 def test_counts_before_and_after(cases, tech, row, rule_table):
     found = graphs(cases, tech, row, rule_table)
     for axis, before, after, front, triangles in (("x", X_BEFORE, X_AFTER, 1, 0), ("y", Y_BEFORE, Y_AFTER, 0, 6)):
@@ -60,7 +68,7 @@ def test_report_counts(cases, tech, row, rule_table):
     settings = settings_module.read(cases / "three_straps.toml", row)
     cell = layout.build(source.read(settings.source, row.lambda_nm), settings, row, classes)
     context = compact.Context(rules, row, row.landing(tech), sheet=tech.sheet_mohm)
-    result = compact.compact(cell, context, rounds=1)
+    result = compact.compact(cell, context)
 
     # check the first round's records against the counts read above
     x_pass, y_pass = result.passes[:2]

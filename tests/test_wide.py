@@ -1,4 +1,4 @@
-"""Wide-metal spacing and narrow shapes."""
+"""Wide-metal spacing and the states of Metal rectangles."""
 
 from pathlib import Path
 
@@ -6,7 +6,7 @@ import klayout.db as kdb
 import pytest
 
 from retarget import RetargetError, compact, layout, settings as settings_module, source, wide
-from retarget.constraints import narrow, spacing, user
+from retarget.constraints import spacing, states, user
 from retarget.geometry import box, from_points
 from retarget.graph import SINK, SOURCE, Graph
 from retarget.rules import Rule
@@ -24,6 +24,7 @@ T_SHAPE = [(400, 0), (600, 0), (600, 800), (1000, 800), (1000, 1000), (0, 1000),
 
 def graph_of(cell, axis, context, module):
     graph = Graph(axis, cell.edges(axis))
+    states.start(cell, context.rules)
     module.generate(cell, graph, context)
     return graph
 
@@ -52,13 +53,13 @@ def metal(boxes):
 # find maximal rectangles and their thin axes
 def test_rectangles_of_l_shape():
     polygon = from_points(L_SHAPE, "Metal1", "L")
-    found = {rectangle.box: rectangle.thin_axis() for rectangle in narrow.maximal_rectangles(polygon)}
+    found = {rectangle.box: rectangle.thin_axis() for rectangle in states.maximal_rectangles(polygon)}
     assert found == {(0, 0, 200, 1000): "x", (0, 800, 1000, 1000): "y"}
 
 
 def test_rectangles_of_t_shape():
     polygon = from_points(T_SHAPE, "Metal1", "T")
-    rectangles = {rectangle.box: rectangle for rectangle in narrow.maximal_rectangles(polygon)}
+    rectangles = {rectangle.box: rectangle for rectangle in states.maximal_rectangles(polygon)}
     assert set(rectangles) == {(400, 0, 600, 1000), (0, 800, 1000, 1000)}
 
     # the bar's bottom is two edges, one each side of the stem
@@ -70,38 +71,38 @@ def test_rectangles_of_t_shape():
 @pytest.mark.parametrize("size, axis", [((300, 600), "x"), ((600, 300), "y"), ((400, 400), "x")])
 def test_thin_axis(size, axis):
     polygon = box("Metal1", 0, 0, *size)
-    assert narrow.maximal_rectangles(polygon)[0].thin_axis() == axis
+    assert states.maximal_rectangles(polygon)[0].thin_axis() == axis
 
 
 # hold each strap under the width condition across its thin axis
 def test_narrow_arcs_on_l_shape(make_cell, make_context):
     cell = make_cell(("Metal1", L_SHAPE))
     context = make_context([WIDE])
-    assert arcs(graph_of(cell, "x", context, narrow), "narrow") == [(200, 0, -300)]
-    assert arcs(graph_of(cell, "y", context, narrow), "narrow") == [(1000, 800, -300)]
+    assert arcs(graph_of(cell, "x", context, states), "narrow") == [(200, 0, -300)]
+    assert arcs(graph_of(cell, "y", context, states), "narrow") == [(1000, 800, -300)]
 
 
 def test_narrow_arcs_keep_source_rectangles(make_cell, make_context):
     cell = make_cell(("Metal1", L_SHAPE))
     context = make_context([WIDE])
-    first = graph_of(cell, "x", context, narrow).arcs.keys()
+    first = graph_of(cell, "x", context, states).arcs.keys()
 
     # a stretched strap keeps the thin axis it was drawn with
     for edge in cell.polygons[0].axis_edges("x"):
         edge.pos *= 3
-    assert graph_of(cell, "x", context, narrow).arcs.keys() == first
+    assert graph_of(cell, "x", context, states).arcs.keys() == first
 
 
 def test_wide_shape_left_free(make_cell, make_context):
     cell = make_cell(("Metal1", L_SHAPE))
     cell.polygons[0].wide = True
     for axis in "xy":
-        assert graph_of(cell, axis, make_context([WIDE]), narrow).count("narrow") == 0
+        assert graph_of(cell, axis, make_context([WIDE]), states).count("narrow") == 0
 
 
 def test_other_layer_left_free(make_cell, make_context):
     cell = make_cell(("Activ", L_SHAPE))
-    assert graph_of(cell, "x", make_context([WIDE]), narrow).count("narrow") == 0
+    assert graph_of(cell, "x", make_context([WIDE]), states).count("narrow") == 0
 
 
 def test_rail_body_left_free_and_strap_held(make_cell, make_context):
@@ -115,15 +116,15 @@ def test_rail_body_left_free_and_strap_held(make_cell, make_context):
         if edge.axis == "y" and edge.pos in (-220, 220):
             edge.fixed = ("S", edge.pos)
     context = make_context([WIDE])
-    assert arcs(graph_of(cell, "x", context, narrow), "narrow") == [(600, 400, -300)]
-    assert graph_of(cell, "y", context, narrow).count("narrow") == 0
+    assert arcs(graph_of(cell, "x", context, states), "narrow") == [(600, 400, -300)]
+    assert graph_of(cell, "y", context, states).count("narrow") == 0
 
 
 # a strap just under the width condition fits; 5 nm past it closes a cycle
 @pytest.mark.parametrize("across, fits", [(300, True), (305, False)])
 def test_width_condition_limit(make_cell, make_context, across, fits):
     cell = make_cell(("Metal1", (0, 0, 400, 2000)))
-    graph = graph_of(cell, "x", make_context([WIDE]), narrow)
+    graph = graph_of(cell, "x", make_context([WIDE]), states)
     low, high = sorted(cell.polygons[0].axis_edges("x"), key=lambda edge: edge.pos)
     graph.add(SOURCE, low, 0, "user")
     graph.add(high, SINK, 0, "user")
@@ -155,14 +156,19 @@ def test_wide_edge_diagonal(make_cell, make_context, offset, expected):
     assert [(arc.kind, arc.weight, arc.note) for arc in graph.arc_list()] == expected
 
 
-def test_rail_inner_edge_takes_wide_space(make_cell, make_context):
-    cell = make_cell(("Metal1", (0, -220, 1000, 220)), ("Metal1", (300, 500, 500, 800)))
-    rail, wire = cell.polygons
+# space a wire from a rail by M1.e only where their run can pass the rule's
+@pytest.mark.parametrize("wire, expected", [
+    ((300, 500, 500, 800), (180, "M1.b")),
+    ((100, 500, 1300, 700), (220, "M1.e")),
+])
+def test_rail_inner_edge_space(make_cell, make_context, wire, expected):
+    cell = make_cell(("Metal1", (0, -220, 1400, 220)), ("Metal1", wire))
+    rail = cell.polygons[0]
     rail.kind = "rail"
     for edge in rail.axis_edges("y"):
         edge.wide = edge.inside == -1
     graph = graph_of(cell, "y", make_context([METAL_SPACE, WIDE]), spacing)
-    assert [(arc.weight, arc.note) for arc in graph.arc_list()] == [(220, "M1.e")]
+    assert [(arc.weight, arc.note) for arc in graph.arc_list()] == [expected]
 
 
 # keep a wide shape far enough from the sides for a narrow neighbour
@@ -215,7 +221,7 @@ def test_final_check_stops_wide_strap(make_cell, make_context, monkeypatch):
     cell = make_cell(("Metal1", (90, 500, 590, 2500)), ("Metal1", (770, 500, 930, 2500)))
     context = make_context([METAL_WIDTH, METAL_SPACE, WIDE])
     context.width = 1440
-    monkeypatch.setattr(narrow, "generate", lambda cell, graph, context: None)
+    monkeypatch.setattr(states, "generate", lambda cell, graph, context: None)
     with pytest.raises(RetargetError, match=r"wide-metal errors on the final layout:\n  M1.e alone at \(0.59, "):
         compact.verify(cell, context)
 
@@ -261,16 +267,23 @@ def test_wide_strap_keeps_wide_space(tech, row, rule_table):
     assert wide.check(cell, rules_of(rule_table), result.width) == []
 
 
-def test_unmarked_wide_strap_refused(tech, row, rule_table):
-    with pytest.raises(PositiveCycle, match="narrow M1.e"):
-        build("wide_strap_unmarked.toml", tech, row, rule_table)
+# take the wide state for a strap that the settings do not mark
+def test_unmarked_wide_strap_goes_wide(tech, row, rule_table):
+    cell, result, context = build("wide_strap_unmarked.toml", tech, row, rule_table)
+    narrow_strap, wide_strap = sorted((p for p in cell.polygons if p.layer == "Metal1" and p.kind != "rail"), key=lambda p: p.bbox())
+    assert [rectangle.state for rectangle in wide_strap.rectangles] == ["wide"]
+    assert wide_strap.bbox()[0] - narrow_strap.bbox()[2] == 220
+    assert wide.check(cell, rules_of(rule_table), result.width) == []
 
 
-def test_buffer_output_strap_stays_narrow(tech, row, rule_table):
+# check DR-12: no wide run of the buffer's output strap beside the VDD strap
+def test_buffer_output_strap_has_no_wide_run(tech, row, rule_table):
     cell, result, context = build("buffer_two_stage.toml", tech, row, rule_table)
     for polygon in cell.polygons:
         if polygon.layer == "Metal1" and polygon.kind != "rail":
-            assert layout.region([polygon]).sized(-150).sized(150).is_empty(), polygon.name
+            for part in layout.region([polygon]).sized(-150).sized(150).each():
+                box = part.bbox()
+                assert max(box.width(), box.height()) <= 1000, polygon.name
     assert wide.check(cell, rules_of(rule_table), result.width) == []
 
 

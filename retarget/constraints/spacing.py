@@ -1,6 +1,7 @@
 """Spacing by the 45-degree diagonal shadow (TECHMIG 2.3)."""
 
 from .common import rules_for
+from .states import held, holders, is_wide
 
 
 def gap(first, second):
@@ -43,11 +44,6 @@ def candidates(cell, axis):
     return near, far
 
 
-def is_wide(edge):
-    """A rail's inner edge, or any edge of a shape drawn wide."""
-    return edge.wide or edge.poly.wide
-
-
 def generate(cell, graph, context):
     axis = graph.axis
     wide_rules = [rule for rule in context.rules if rule.kind == "wide"]
@@ -63,9 +59,12 @@ def generate(cell, graph, context):
             backward = rules_for(context, "space", far_classes, near_classes)
             found = [r for r in (forward, backward) if r is not None]
 
-            # keep the wide-metal space from a wide edge, whatever the run
-            if is_wide(near) or is_wide(far):
-                found += [r for r in wide_rules if r.first in near_classes and r.first in far_classes]
+            # keep the wide-metal space from a wide edge, unless a state holds the run under the rule's
+            owners = ()
+            wide = [r for r in wide_rules if r.first in near_classes and r.first in far_classes]
+            if wide and (is_wide(near) or is_wide(far)) and not (held(near) or held(far)):
+                found += wide
+                owners = holders(near) + holders(far)
             rule = max(found, key=lambda r: r.value, default=None)
             if rule is None:
                 continue
@@ -74,4 +73,4 @@ def generate(cell, graph, context):
                 continue
             if near.poly is far.poly and near.poly.contains2(*probe(near, far)):
                 continue
-            graph.add(near, far, rule.value, kind, rule.name)
+            graph.add(near, far, rule.value, kind, rule.name, owners if rule.kind == "wide" else ())

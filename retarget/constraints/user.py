@@ -1,6 +1,7 @@
 """User constraints from the row template and the cell settings (TECHMIG 2.6)."""
 
 from ..graph import SINK, SOURCE
+from .states import is_wide
 
 
 def generate(cell, graph, context):
@@ -20,14 +21,14 @@ def generate(cell, graph, context):
     # Shared shapes keep them on their free edges, such as a rail's straps.
     wide_rules = [rule for rule in context.rules if rule.kind == "wide"]
     for polygon in cell.polygons:
-        margin = max((row.margins.get(name, 0) for name in polygon.classes), default=0)
+        plain = max((row.margins.get(name, 0) for name in polygon.classes), default=0)
 
         # A wide edge needs its rule's whole space across the side, less what a narrow neighbour keeps.
-        if polygon.wide:
-            margin = max([margin] + [rule.value - row.margins.get(rule.first, 0) for rule in wide_rules if rule.first in polygon.classes])
+        wide = max([plain] + [rule.value - row.margins.get(rule.first, 0) for rule in wide_rules if rule.first in polygon.classes])
         for edge in polygon.axis_edges(axis):
             if edge.fixed is not None:
                 continue
+            margin = wide if is_wide(edge) else plain
             if edge.inside == 1:
                 graph.add(SOURCE, edge, margin, "margin", polygon.layer)
             else:

@@ -1,0 +1,110 @@
+"""Rounds that settle, and the round limit."""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from retarget import RetargetError, compact, layout, settings as settings_module, source
+from retarget.graph import SINK, SOURCE, Graph
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def build(path, tech, row, rule_table, rounds=None):
+    rules, classes = rule_table
+    settings = settings_module.read(path, row)
+    cell = layout.build(source.read(settings.source, row.lambda_nm), settings, row, classes)
+    context = compact.Context(rules, row, row.landing(tech), sheet=tech.sheet_mohm)
+    return cell, context, compact.compact(cell, context, rounds)
+
+
+def moves(result):
+    return [(record.round, record.axis, record.moved, len(record.changes)) for record in result.passes]
+
+
+# settle after one round that moves, and after more
+@pytest.mark.parametrize("name, rounds", [("inv_1", 2), ("tiehi", 3), ("tielo", 2)])
+def test_rounds_taken(name, rounds, tech, row, rule_table):
+    cell, context, result = build(ROOT / "source" / f"{name}.toml", tech, row, rule_table)
+    print(f"{name}: {moves(result)}")
+    assert result.rounds == rounds
+    assert [record.round for record in result.passes] == [number for number in range(1, rounds + 1) for _ in "xy"]
+    assert all(record.moved == 0 and not record.changes for record in result.passes[-2:])
+    assert rounds <= compact.round_limit(cell, context)
+
+
+# check DR-21: two rounds for each possible state change, and two more
+def test_round_limit(tech, row, rule_table):
+    rules, classes = rule_table
+    settings = settings_module.read(ROOT / "source" / "inv_1.toml", row)
+    cell = layout.build(source.read(settings.source, row.lambda_nm), settings, row, classes)
+    context = compact.Context(rules, row, row.landing(tech), sheet=tech.sheet_mohm)
+    limit = compact.round_limit(cell, context)
+    print(f"inv_1: {limit} rounds allowed")
+    assert limit == 2 * len([r for p in cell.polygons for r in p.rectangles or () if not r.fixed]) + 2
+    assert limit > 2
+
+
+@pytest.mark.parametrize("rounds, error", [(1, compact.RoundLimit), (0, RetargetError)])
+def test_lowered_limit(rounds, error, tech, row, rule_table):
+    with pytest.raises(error, match="round"):
+        build(ROOT / "source" / "inv_1.toml", tech, row, rule_table, rounds)
+
+
+# stop with exit 3 and no GDS at the limit
+def test_round_limit_exit(tmp_path):
+    gds = tmp_path / "gds" / "sable8t_inv_1.gds"
+    gds.parent.mkdir()
+    gds.write_bytes(b"stale")
+    command = [sys.executable, "-m", "retarget.cli", str(ROOT / "source" / "inv_1.toml"), "--rounds", "1",
+               "--out", str(tmp_path / "gds"), "--lef", str(tmp_path / "lef"), "--report", str(tmp_path / "report")]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=300)
+    print(done.stderr)
+    assert done.returncode == 3
+    assert "still moved" in done.stderr and "in round 1, its last" in done.stderr
+    assert not gds.exists()
+    assert not (tmp_path / "lef" / "sable8t_inv_1.lef").exists()
+
+
+# take new positions only where the present ones break a rule or cost more
+def strap(make_cell, make_context, rule_table):
+    cell = make_cell(("Metal1", (0, 0, 300, 1000)))
+    context = make_context(rule_table[0])
+    graph = Graph("x", cell.edges("x"))
+    left, right = sorted(graph.edges, key=lambda edge: edge.pos)
+    graph.add(SOURCE, left, 0, "user")
+    graph.add(left, right, 200, "width")
+    graph.add(right, SINK, 0, "user")
+    return cell, context, graph, left, right
+
+
+def positions(graph, left, right, at):
+    found = [0, 1000] + [0] * len(graph.edges)
+    found[left.node], found[right.node] = at
+    return found
+
+
+# A wider strap costs less in all: its run along x grows by less than its run along y shrinks.
+@pytest.mark.parametrize("new, taken", [((100, 400), False), ((0, 350), True), ((0, 250), False), ((50, 400), True)])
+def test_keep_or_move(make_cell, make_context, rule_table, new, taken):
+    cell, context, graph, left, right = strap(make_cell, make_context, rule_table)
+    position = positions(graph, left, right, new)
+    chosen = compact.keep_or_move(cell, graph, position, 1000, context)
+    assert (chosen is position) == taken
+    assert (left.pos, right.pos) == (0, 300)
+
+
+def test_move_where_present_breaks_an_arc(make_cell, make_context, rule_table):
+    cell, context, graph, left, right = strap(make_cell, make_context, rule_table)
+    graph.add(left, right, 400, "width")
+    position = positions(graph, left, right, (0, 400))
+    assert compact.keep_or_move(cell, graph, position, 1000, context) is position
+
+
+def test_floor_alone_does_not_force(make_cell, make_context, rule_table):
+    cell, context, graph, left, right = strap(make_cell, make_context, rule_table)
+    graph.add(left, right, 350, "area", "area floor")
+    position = positions(graph, left, right, (50, 300))
+    assert compact.keep_or_move(cell, graph, position, 1000, context) is not position
