@@ -1,0 +1,4 @@
+* sable8t_state_two_pads test schematic
+* A reaches its Activ and B its poly through one contact each, and neither drives a device.
+.SUBCKT sable8t_state_two_pads A B VDD VSS
+.ENDS sable8t_state_two_pads
