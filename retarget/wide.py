@@ -23,10 +23,13 @@ def check(cell, rules, width):
     for rule in (rule for rule in rules if rule.kind == "wide"):
         metal = region(p for p in cell.polygons if p.layer == rule.first)
 
-        # place a copy on the right, then a mirrored one
+        # place a copy on the right, then a mirrored one on each side
         beside = metal + metal.moved(width, 0)
         flipped = metal + metal.transformed(kdb.Trans(kdb.Trans.M90, 2 * width, 0))
-        for where, layout in (("alone", metal), ("beside itself", beside.merged()), ("beside its mirror image", flipped.merged())):
+        flipped_left = metal + metal.transformed(kdb.Trans(kdb.Trans.M90, 0, 0))
+        placements = (("alone", metal), ("beside itself", beside.merged()), ("beside its mirror image", flipped.merged()),
+                      ("right of its mirror image", flipped_left.merged()))
+        for where, layout in placements:
             for pair in violations(layout, rule):
                 box = pair.bbox()
                 lines.append(f"{rule.name} {where} at ({box.left / 1000}, {box.bottom / 1000}) to ({box.right / 1000}, {box.top / 1000}) um")

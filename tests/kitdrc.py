@@ -23,7 +23,7 @@ LAYERS = {"Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0)}
 BOUNDARY = (189, 0)
 DBU = 0.001
 
-PLACEMENTS = ("alone", "beside itself", "beside its mirror image")
+PLACEMENTS = ("alone", "beside itself", "beside its mirror image", "right of its mirror image")
 GAP_NM = 10000
 TOP = "kitdrc"
 
@@ -103,10 +103,12 @@ def _placements(shapes, width):
             region.insert(kdb.Polygon([kdb.Point(x, y) for x, y in points]))
         alone[layer] = region
     mirror = kdb.Trans(kdb.Trans.M90, 2 * width, 0)
+    left = kdb.Trans(kdb.Trans.M90, 0, 0)
     return {
         "alone": alone,
         "beside itself": {layer: region + region.moved(width, 0) for layer, region in alone.items()},
         "beside its mirror image": {layer: region + region.transformed(mirror) for layer, region in alone.items()},
+        "right of its mirror image": {layer: region + region.transformed(left) for layer, region in alone.items()},
     }
 
 

@@ -131,10 +131,10 @@ def test_build_writes_report(two_builds):
     assert '"width_nm": 1440' in report.read_text()
 
 
-# stop a strap that must be wide but is not marked so
-def test_unmarked_wide_strap_exit(tmp_path):
-    gds = stale(tmp_path, "sable8t_wide_strap_unmarked")
-    done = run(CASES / "wide_strap_unmarked.toml", tmp_path)
+# stop two straps that must both be wide and cannot keep the wide space
+def test_every_state_fails_exit(tmp_path):
+    gds = stale(tmp_path, "sable8t_state_all_fail")
+    done = run(CASES / "state_all_fail.toml", tmp_path)
     assert done.returncode == 2, done.stderr
-    assert "-300 nm  narrow M1.e" in done.stderr
+    assert "220 nm  space M1.e" in done.stderr
     assert not gds.exists()

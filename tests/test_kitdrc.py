@@ -34,6 +34,9 @@ def metal2_pair(wide, run):
 # a wide step 0.10 um from the right side above a narrow one on the same edge
 MIRROR = {"Metal1": [[(1420, 0), (1820, 0), (1820, 3000), (1660, 3000), (1660, 1200), (1420, 1200)]]}
 
+# the same step 0.10 um from the left side
+MIRROR_LEFT = {"Metal1": [[(1920 - x, y) for x, y in MIRROR["Metal1"][0]]]}
+
 # a wide strap 0.10 um from the left side, a narrow one 0.10 um from the right
 ITSELF = {"Metal1": [box(100, 0, 500, 2000), box(2140, 0, 2300, 2000)]}
 
@@ -72,7 +75,7 @@ def metal1(tmp_path_factory):
     folder = tmp_path_factory.mktemp("metal1")
     cases = [(f"width_{wide}", WIDTH, pair(wide, 2000)) for wide in (300, 301, 305)]
     cases += [(f"run_{run}", WIDTH, pair(305, run)) for run in (1000, 1001, 1005)]
-    cases += [("mirror", 1920, MIRROR), ("itself", 2400, ITSELF), ("facing", 1920, FACING)]
+    cases += [("mirror", 1920, MIRROR), ("mirror_left", 1920, MIRROR_LEFT), ("itself", 2400, ITSELF), ("facing", 1920, FACING)]
     cases += [("one", WIDTH, ONE), ("two", WIDTH, TWO)]
     cases.append(kitdrc.case_from_gds(write_compacted(folder / "sable8t_gdscase.gds")))
     cases.append(kitdrc.case_of(compacted(), WIDTH))
@@ -120,15 +123,21 @@ def test_violation_box_in_the_cell_frame(metal1):
 # report each junction under its placement
 def test_clean_alone_failing_beside_its_mirror_image(metal1):
     found = metal1["mirror"]
-    assert found["alone"] == [] and found["beside itself"] == []
+    assert found["alone"] == [] and found["beside itself"] == [] and found["right of its mirror image"] == []
 
     # one edge pair from each side of the junction
     assert [str(violation) for violation in found["beside its mirror image"]] == ["M1.e at (1.82, 0.0) to (2.02, 1.292) um"] * 2
 
 
+def test_clean_alone_failing_right_of_its_mirror_image(metal1):
+    found = metal1["mirror_left"]
+    assert found["alone"] == [] and found["beside itself"] == [] and found["beside its mirror image"] == []
+    assert [str(violation) for violation in found["right of its mirror image"]] == ["M1.e at (-0.1, 0.0) to (0.1, 1.292) um"] * 2
+
+
 def test_clean_alone_failing_beside_itself(metal1):
     found = metal1["itself"]
-    assert found["alone"] == [] and found["beside its mirror image"] == []
+    assert found["alone"] == [] and found["beside its mirror image"] == [] and found["right of its mirror image"] == []
     assert [str(violation) for violation in found["beside itself"]] == ["M1.e at (2.3, 0.0) to (2.5, 2.0) um"]
 
 

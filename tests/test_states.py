@@ -4,9 +4,12 @@ from types import SimpleNamespace
 
 import pytest
 
+import kitdrc
+from retarget import compact, layout, settings as settings_module, source, wide
 from retarget.constraints import spacing, states, user
-from retarget.graph import Arc, Graph
+from retarget.graph import SOURCE, Arc, Graph
 from retarget.rules import Rule
+from retarget.solve import PositiveCycle
 
 METAL_SPACE = Rule("space", "Metal1", "Metal1", "M1.b", 180)
 WIDE = Rule("wide", "Metal1", "Metal1", "M1.e", 220, qualifier="wide", limit=300, run=1000)
@@ -203,3 +206,126 @@ def test_cycle_arc_defaults_to_no_owner():
     graph = Graph("x", [SimpleNamespace(name="a")])
     graph.add(0, 2, 10, "space", "M1.b")
     assert graph.arc_list()[0].owners == ()
+
+
+# compact the cases of the wide-metal states
+BUILT = {
+    # name: rectangles that leave their first state, as (source box in lambda, first, final)
+    "state_pad_far": [],
+    "state_strap_tab": [],
+    "state_pad_long": [("Metal1 (18, 22) to (24, 34)", "narrow", "short")],
+    "state_two_pads": [("Metal1 (9, 6) to (13, 18)", "narrow", "short")],
+    "state_two_pads_swapped": [("Metal1 (9, 6) to (13, 18)", "narrow", "short")],
+    "state_side_wide": [("Metal1 (5, 11) to (19, 50)", "narrow", "wide")],
+    "state_side_wide_marked": [],
+    "state_pads_close_marked": [],
+    "state_pads_close": [("Metal1 (33, 9) to (45, 51)", "narrow", "wide")],
+    "state_l_overlap": [],
+    "state_strap_tab_wide": [],
+    "wide_strap": [],
+    "wide_strap_unmarked": [("Metal1 (13, 11) to (27, 50)", "narrow", "wide")],
+    "wide_strap_free": [],
+    "buffer_two_stage": [],
+    "three_straps": [],
+    "z_strap": [],
+    "z_strap_mirror": [],
+}
+
+
+def compact_case(name, cases, tech, row, rule_table):
+    rules, classes = rule_table
+    settings = settings_module.read(cases / f"{name}.toml", row)
+    cell = layout.build(source.read(settings.source, row.lambda_nm), settings, row, classes)
+    context = compact.Context(rules, row, row.landing(tech), sheet=tech.sheet_mohm)
+    return SimpleNamespace(cell=cell, context=context, result=compact.compact(cell, context))
+
+
+@pytest.fixture(scope="module")
+def built(cases, tech, row, rule_table):
+    found = {}
+    for name in BUILT:
+        found[name] = compact_case(name, cases, tech, row, rule_table)
+        result = found[name].result
+        print(f"{name}: {result.width} nm wide, {result.rounds} rounds, {[record.changes for record in result.passes if record.changes]}")
+    return found
+
+
+@pytest.mark.parametrize("name", list(BUILT))
+def test_states_left(built, row, name):
+    left = [(r.where(row.lambda_nm), r.first, r.state) for r in built[name].result.states]
+    assert left == BUILT[name]
+
+
+# check DR-16: a pad that reaches a far landing and a strap's tab build in their first states
+@pytest.mark.parametrize("name, pin", [("state_pad_far", "A"), ("state_strap_tab", "Y")])
+def test_far_landing_reached(built, name, pin):
+    cell = built[name].cell
+    landing = next(landing for landing in cell.landings if landing.pin == pin)
+    x0, y0, x1, y1 = landing.polygon.bbox()
+    print(f"{name}: pin {pin} metal from {x0} to {x1} nm")
+    assert x1 - x0 > 300
+    assert all(r.state in ("narrow", "short") for r in landing.polygon.rectangles)
+
+
+# check DR-18: a short rectangle is never stretched past the run; it goes wide instead
+def test_short_pad_goes_wide_in_other_pass(built):
+    changes = [(record.round, record.axis, change) for record in built["state_side_wide"].result.passes for change in record.changes]
+    assert changes == [
+        (1, "x", "Metal1 (5, 11) to (19, 50): narrow to short"),
+        (1, "y", "Metal1 (5, 11) to (19, 50): short to wide"),
+    ]
+
+
+# check DR-17: a wide shape keeps 0.13 um from the cell side
+def test_wide_shape_keeps_side_margin(built, row):
+    case = built["state_side_wide"]
+    graph = compact.build_graph(case.cell, "x", case.context)
+    strap = next(p for p in case.cell.polygons if p.layer == "Metal1" and any(r.state == "wide" and not r.fixed for r in p.rectangles or ()))
+    left = min(strap.axis_edges("x"), key=lambda edge: edge.pos)
+    margin = graph.arcs[(SOURCE, left.node)]
+    print(f"state_side_wide: strap from {strap.bbox()[0]} nm, margin arc {margin.weight} nm")
+    assert (margin.kind, margin.weight) == ("margin", 220 - row.margins["Metal1"])
+    assert strap.bbox()[0] >= 130
+
+
+# check DR-20: a short pad keeps M1.b from a wide strap, where M1.e could not fit
+def test_pads_closer_than_wide_space(built):
+    cell = built["state_pads_close"].cell
+    pad = next(landing.polygon for landing in cell.landings if landing.pin == "Y")
+    strap = next(landing.polygon for landing in cell.landings if landing.pin == "B")
+    gap = strap.bbox()[0] - pad.bbox()[2]
+    print(f"state_pads_close: pad Y and strap B {gap} nm apart")
+    assert 180 <= gap < 220
+
+
+# check DR-19: the same layout whichever order the source draws the two pads in
+def test_two_pads_in_both_orders(built):
+    first, second = (sorted((p.layer, p.points()) for p in built[name].cell.polygons) for name in ("state_two_pads", "state_two_pads_swapped"))
+    assert first == second
+
+
+def test_l_shape_keeps_strap_narrow(built):
+    cell = built["state_l_overlap"].cell
+    polygon = next(landing.polygon for landing in cell.landings if landing.pin == "Y")
+    found = sorted((r.thin_axis(), r.state) for r in polygon.rectangles)
+    assert found == [("x", "narrow"), ("x", "short")]
+
+
+# stop a source that no choice of states can meet
+def test_every_state_fails(cases, tech, row, rule_table):
+    with pytest.raises(PositiveCycle, match="space M1.e") as caught:
+        compact_case("state_all_fail", cases, tech, row, rule_table)
+    assert not any(arc.owners and any(r.following() for r in arc.owners) for arc in caught.value.cycle)
+
+
+# measure M1.e and M2.e on every built case, alone and beside copies of itself
+def test_own_wide_check(built, rule_table):
+    for name, case in built.items():
+        assert wide.check(case.cell, rule_table[0], case.result.width) == [], name
+
+
+def test_kit_wide_rules(built, tmp_path):
+    found = kitdrc.measure([kitdrc.case_of(case.cell, case.result.width) for case in built.values()], tmp_path)
+    errors = [f"{name} {where}: {violation}" for name, placements in found.items() for where, violations in placements.items() for violation in violations]
+    print(f"kit deck: {len(found)} cases, {len(errors)} wide-metal errors")
+    assert errors == []

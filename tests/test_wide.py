@@ -216,6 +216,14 @@ def test_check_beside_itself(make_cell, left, errors):
     assert len([line for line in found if "beside itself" in line]) == errors
 
 
+@pytest.mark.parametrize("left, errors", [(110, 0), (105, 2)])
+def test_check_right_of_its_mirror_image(make_cell, left, errors):
+    cell = make_cell(("Metal1", (left, 0, left + 500, 2000)))
+    found = wide.check(cell, [WIDE], 1440)
+    assert len([line for line in found if "right of its mirror image" in line]) == errors
+    assert len(found) == errors
+
+
 # stop a wide strap that no arc prevented
 def test_final_check_stops_wide_strap(make_cell, make_context, monkeypatch):
     cell = make_cell(("Metal1", (90, 500, 590, 2500)), ("Metal1", (770, 500, 930, 2500)))
