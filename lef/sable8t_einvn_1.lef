@@ -17,7 +17,7 @@ MACRO sable8t_einvn_1
       ANTENNAGATEAREA 0.221 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.095 1.075 1.365 1.41 ;
+        RECT 1.095 1.075 1.365 1.425 ;
     END
   END A
   PIN TE_B
@@ -27,7 +27,7 @@ MACRO sable8t_einvn_1
       ANTENNAGATEAREA 0.2678 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.565 1.485 0.825 1.825 ;
+        RECT 0.565 1.475 0.825 1.825 ;
         RECT 0.825 1.605 1.68 1.825 ;
     END
   END TE_B

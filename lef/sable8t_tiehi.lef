@@ -16,9 +16,9 @@ MACRO sable8t_tiehi
     ANTENNADIFFAREA 0.136 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.135 1.535 0.345 1.8 ;
-        RECT 0.135 1.8 0.34 1.96 ;
-        RECT 0.34 1.8 0.5 2.06 ;
+        RECT 0.135 1.535 0.345 1.875 ;
+        RECT 0.345 1.54 0.5 2.06 ;
+        RECT 0.19 1.875 0.345 2.06 ;
     END
   END L_HI
   PIN VDD

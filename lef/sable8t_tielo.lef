@@ -16,9 +16,9 @@ MACRO sable8t_tielo
     ANTENNADIFFAREA 0.136 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.24 0.88 0.5 1.14 ;
-        RECT 0.135 0.9 0.24 1.14 ;
-        RECT 0.135 1.14 0.355 1.54 ;
+        RECT 0.325 0.875 0.345 1.545 ;
+        RECT 0.345 0.875 0.5 1.14 ;
+        RECT 0.135 0.88 0.325 1.545 ;
     END
   END L_LO
   PIN VDD
@@ -27,7 +27,7 @@ MACRO sable8t_tielo
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.44 2.31 0.6 3.14 ;
+        RECT 0.44 2.435 0.6 3.14 ;
         RECT 0 3.14 0.96 3.58 ;
     END
   END VDD
@@ -43,9 +43,9 @@ MACRO sable8t_tielo
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.64 1.32 0.8 1.72 ;
-      RECT 0.41 1.72 0.8 1.88 ;
-      RECT 0.41 1.88 0.65 2.13 ;
+      RECT 0.64 1.32 0.8 1.8 ;
+      RECT 0.44 1.8 0.8 1.96 ;
+      RECT 0.44 1.96 0.6 2.255 ;
   END
 END sable8t_tielo
 
