@@ -250,9 +250,10 @@ over, so each case has a source of the project's own in ``tests/cases/``.
        the final check at widths 0.300 and 0.305 um, runs 1.000 and
        1.005 um in both orders, gaps 0.220 and 0.215 um, two wide shapes,
        and beside itself; ``wide_strap.cif``, a strap marked wide beside a
-       long narrow strap, comes out 0.22 um from it, and the same source
-       unmarked stops on the narrow arc; ``buffer_two_stage.cif`` builds
-       with no wide part off the rails. The kit's main DRC deck, run on the
+       long narrow strap, comes out 0.22 um from it. Since DR-16 the same
+       source unmarked takes the wide state by itself and keeps 0.22 um too,
+       and ``buffer_two_stage.cif`` builds with no wide part longer than
+       1.0 um off the rails. The kit's main DRC deck, run on the
        buffer, the wide strap and both Z straps of DR-13 as this landing
        builds them, reported only LU.b, which a cell without its tap must
        show. That run is not part of CI.
@@ -500,3 +501,125 @@ The swap is therefore planted twice:
      - the same script
      - ``logic``
 
+
+Cases from the review of the wide-metal states
+==============================================
+
+The narrow arcs of DR-12 refused legal sources: a pad or a tab that must reach
+its pin's landing could not grow past 0.3 um across its thin axis. The plan
+was changed to three states per rectangle and reviewed again (DR-16 to DR-21
+of "Design review of the architecture"). The sources that showed the cases were
+not handed over, so each case has a source of the project's own in
+``tests/cases/``. Every unmarked ``state_*`` case below stopped with exit
+status 2 on main at bfee25b, the commit before this work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - DR-16
+     - Narrow arcs refuse legal sources. An inverter whose 6 by 6 lambda
+       input pad must stretch 0.59 um across x to its landing on track 0
+       (``state_pad_far.cif``), and an output strap whose small tab must
+       reach a landing on track 0 (``state_strap_tab.cif``), stopped with
+       exit status 2 through ``narrow M1.e`` and ``enclose landing``. The
+       issue's second source was a transmission-gate mux2 input strap. The
+       project's tab case is an inverter's output strap instead, because
+       a mux2 input strap with its tab pointing at the landing would cross
+       the other gate's strap. The same strap marked ``[[wide]]``
+       (``state_strap_tab_wide.toml``) built on bfee25b, and builds now.
+     - high
+     - Each maximal Metal rectangle is narrow, short or wide, and a
+       positive cycle through a state arc changes one rectangle's state
+       before the pass is solved again ("Wide-metal states" in
+       ``doc/compactor.md``). A source that no choice of states meets still
+       exits 2. Both cases build with no state change, because the pad and
+       the tab start short.
+     - ``test_far_landing_reached`` and ``test_states_left`` in
+       ``tests/test_states.py``; ``test_every_state_fails`` there and
+       ``test_every_state_fails_exit`` in ``tests/test_cli.py`` on
+       ``state_all_fail.cif``, two straps that must both be wide with their
+       landings 0.48 um apart
+   * - DR-17
+     - A wide shape kept only the Metal1 side margin. Beside its mirror
+       image it would face the mirrored wide shape 0.18 um away.
+     - high
+     - Edges on a side of a wide rectangle keep the wide rule less the
+       layer's margin (0.13 um on Metal1, 0.135 um on Metal2) from each
+       cell side. While writing the test, the compactor's own final check
+       and the kit-deck test both turned out to place the mirror image only
+       on the cell's right. A wide shape near the left side was never
+       measured against its mirror. Both now place the mirror image on the
+       left as well.
+     - ``test_wide_shape_keeps_side_margin`` on ``state_side_wide.cif``
+       (the margin arc is 130 nm), ``test_wide_rectangle_margin``,
+       ``test_check_right_of_its_mirror_image`` in ``tests/test_wide.py``
+       (110 nm clean, 105 nm two errors), and
+       ``test_clean_alone_failing_right_of_its_mirror_image`` in
+       ``tests/test_kitdrc.py``
+   * - DR-18
+     - A short pad bounded only along one axis could be stretched along
+       the other in the next pass.
+     - high
+     - A short rectangle has one arc in each graph.
+     - ``test_short_arcs_on_both_axes``; ``state_side_wide.cif`` goes
+       narrow to short in the first x pass and, held under 1.0 um, short to
+       wide in the first y pass (``test_short_pad_goes_wide_in_other_pass``)
+   * - DR-19
+     - A pad drawn longer than 1.0 um could go straight to wide, and with
+       two state arcs on one cycle the first found changed.
+     - medium
+     - The other no-cost state comes before wide, and the rectangle to
+       change is the lowest, then leftmost, in the source.
+     - ``test_state_order``, ``test_choose_lowest_then_leftmost`` and
+       ``test_choose_no_cost_state_first`` with the arcs in both orders;
+       ``state_pad_long.cif`` ends short; ``state_two_pads.cif`` and its
+       copy with the two pads' records swapped give the same layout, in
+       which the lower pad goes short
+   * - DR-20
+     - Two pads whose common run cannot pass 1.0 um were given the wide
+       space. ``state_pads_close.cif`` with its strap B marked wide
+       (``state_pads_close_marked.toml``) stopped on bfee25b through
+       ``space M1.e`` 220 nm, 20 nm more than the landings leave.
+     - medium
+     - A pair keeps the plain space when a state arc holds either edge's
+       length at or under 1.0 um. A strap's end that faces a rail now keeps
+       M1.b, as the deck asks, where it used to keep M1.e.
+     - ``test_wide_space_by_run``, ``test_rail_inner_edge_space`` and
+       ``test_pads_closer_than_wide_space`` (strap B goes wide and keeps
+       between 0.18 and 0.22 um from pad Y); ``test_rail_spaces`` in
+       ``tests/test_arc_counts.py``
+   * - DR-21
+     - Rounds that did not settle. tielo still moved edges in its third
+       and last round. With the round loop changed to stop only after a
+       quiet round, tielo swapped between two layouts 5 nm apart in every
+       round and never stopped.
+     - medium
+     - Rounds go on until one moves no edge and changes no state, up to
+       two rounds per rectangle that can change, plus two. Reaching the
+       limit exits 3 and leaves no GDS. Once the present positions meet
+       every arc and area rule, a pass takes new positions only when they
+       lower the wire cost of both axes together. tielo now settles in two
+       rounds.
+     - ``tests/test_rounds.py``: inv_1 and tielo settle after one round
+       that moves, tiehi after two; the limit; ``--rounds 1`` exits 3 and
+       leaves no GDS or LEF; the keep-or-move rule at equal, higher and
+       lower cost and with a broken arc
+   * - DR-22
+     - Every built case measured with the kit's deck. The compactor's own
+       check is stricter than the deck, which misses two wide shapes that
+       face each other, so the kit's own measure was not yet in the tests.
+     - low
+     - ``tests/kitdrc.py`` runs the kit's DRC runner on the Metal1 and
+       Metal-n tables, with each case alone, beside itself and beside its
+       mirror image on both sides, and maps each M1.e and M2.e error back
+       to its case. It fails when the runner is missing, exits badly, or
+       writes no report or a report without the two rules.
+     - ``test_kit_wide_rules`` in ``tests/test_states.py`` on every built
+       case; ``tests/test_kitdrc.py`` at the limits of width and run on
+       both layers

@@ -4,15 +4,15 @@ sable-retarget migrates standard cells into IHP SG13G2 by layout compaction, in 
 
 ## Cells
 
-The library holds the central cells of the first use case. Each passes sign-off's `drc`, `abutment`, `lvs`, `pex`, `lef`, `original`, `logic`, `liberty` and `arcs` checks and meets its area goal, which is the area of the kit's cell of the same function. Widths, areas and wiring capacitances are the figures of `signoff run signoff/sable8t.toml` on the landing that added this table.
+The library holds the central cells of the first use case. Each passes sign-off's `drc`, `abutment`, `lvs`, `pex`, `lef`, `original`, `logic`, `liberty` and `arcs` checks and meets its area goal, which is the area of the kit's cell of the same function. Widths, areas and wiring capacitances are the figures of `signoff run signoff/sable8t.toml` on the landing that added the wide-metal states.
 
 | Cell | Function | Ports | Width (um) | Area (um2) | Goal (um2) | Wiring (fF) |
 |---|---|---|---|---|---|---|
 | `sable8t_inv_1` | Y = !A | A Y | 1.44 | 4.838 | 4.839 | 0.709 |
-| `sable8t_mux2_1` | X = S ? A1 : A0, transmission gates with a select inverter and an output buffer | A0 A1 S X | 4.32 | 14.515 | 16.129 | 3.917 |
-| `sable8t_einvn_1` | Z = !A while TE_B is low, high impedance otherwise | A TE_B Z | 2.40 | 8.064 | 14.516 | 1.811 |
-| `sable8t_tiehi` | L_HI tied high through a PMOS | L_HI | 0.96 | 3.226 | 6.452 | 0.574 |
-| `sable8t_tielo` | L_LO tied low through an NMOS | L_LO | 0.96 | 3.226 | 6.452 | 0.618 |
+| `sable8t_mux2_1` | X = S ? A1 : A0, transmission gates with a select inverter and an output buffer | A0 A1 S X | 4.32 | 14.515 | 16.129 | 3.954 |
+| `sable8t_einvn_1` | Z = !A while TE_B is low, high impedance otherwise | A TE_B Z | 2.40 | 8.064 | 14.516 | 1.821 |
+| `sable8t_tiehi` | L_HI tied high through a PMOS | L_HI | 0.96 | 3.226 | 6.452 | 0.585 |
+| `sable8t_tielo` | L_LO tied low through an NMOS | L_LO | 0.96 | 3.226 | 6.452 | 0.617 |
 | `sable8t_tap` | NWell and substrate ties | | 0.96 | 3.226 | 3.226 | 0.109 |
 | `sable8t_fill_1` | filler | | 0.48 | 1.613 | 1.613 | 0.154 |
 
@@ -36,7 +36,7 @@ To retarget one cell by itself:
 .venv/bin/python -m retarget.cli source/inv_1.toml
 ```
 
-Before it compacts, the command compares the source with the cell's schematic in `cells/` (see `doc/compactor.md`). It exits with status 1 on an input error or a source that does not match its schematic, and with status 2 when the constraints cannot all hold. It then prints the arcs of one positive cycle and leaves no GDS at the output path.
+Before it compacts, the command compares the source with the cell's schematic in `cells/` (see `doc/compactor.md`). It exits with status 1 on an input error or a source that does not match its schematic, and with status 2 when the constraints cannot all hold in any wide-metal state, printing the arcs of one positive cycle. It exits with status 3 when compaction has not settled by its round limit. A run that stops leaves no GDS at the output path.
 
 ## Tests and sign-off
 

@@ -65,7 +65,11 @@ retarget: sable8t_netlist_buf: the source does not match schematic tests/cases/n
 
 ## Passes
 
-Each layer is merged into maximal polygons, and every polygon edge becomes a node of the horizontal or the vertical constraint graph. A pass builds the graph of its axis from the rule table and the row template, removes implied arcs, and places every edge at its least position by longest path from the left or bottom side. The x pass then rounds the width up to whole sites and fixes it, and the y pass fixes the row height. Longest path runs again with the size fixed, and the wire-length stage then moves edges within their slack (see "Wire length" below). A round is an x pass and a y pass. The compactor runs three rounds and stops early when a round moves no edge.
+Each layer is merged into maximal polygons, and every polygon edge becomes a node of the horizontal or the vertical constraint graph. A pass builds the graph of its axis from the rule table and the row template, removes implied arcs, and places every edge at its least position by longest path from the left or bottom side. The x pass then rounds the width up to whole sites and fixes it, and the y pass fixes the row height. Longest path runs again with the size fixed, and the wire-length stage then moves edges within their slack (see "Wire length" below). A round is an x pass and a y pass. Rounds go on until one of them moves no edge and changes no wide-metal state (see "Wide-metal states" below).
+
+Once the present positions meet every arc of a pass and every area rule, the pass takes its new positions only when they lower the wire cost of both axes together. Each pass lowers the cost of its own axis with the other axis held, and the width of a wire in one axis is a length in the other, so tielo once swapped between two layouts 5 nm apart in every round and never settled. The area floors of the wire-length stage are left out of that test, because they are a bound the stage keeps and not a rule.
+
+The round limit is two rounds for each rectangle that can change its state, plus two, because no rectangle changes more than twice and a change needs a pass of the other axis to take effect. A cell that still moves an edge or changes a state in its last round stops with exit status 3 and leaves no GDS. `--rounds N` sets a lower limit for tests and diagnosis.
 
 | Arc kind | Source of the arc | Thesis section |
 |---|---|---|
@@ -73,13 +77,31 @@ Each layer is merged into maximal polygons, and every polygon edge becomes a nod
 | `space`, `diag` | facing outside edges, straight or inside the 45-degree shadow | 2.3 |
 | `enclose` | overlaps, end caps and the blow-out window around each cut | 2.4 |
 | `transistor` | W and L equalities from the settings | 2.5 |
-| `narrow` | upper bound across each strap, under a wide-metal rule's width condition | |
+| `narrow`, `short` | upper bounds of a Metal rectangle's extent by its wide-metal state | |
 | `user`, `margin` | rails, NWell and band edges, side margins, pin landings, cell size | 2.6 |
 | `order`, `area` | edge order within a polygon, area rules as lengths | |
 
 A diagonal pair gets an arc only when the two edges lie closer across the pass's axis than the rule, because that axis does not move during the pass. Each polygon edge keeps at least one grid step (5 nm) of length, because the two edges at its ends are held that far apart in the order of the source. An edge of zero length would fall out of every width scan, drift in the next pass and could come back inverted, so a strap that longest-path placement straightens keeps a 5 nm jog instead. Implied arcs are removed twice. The front relation of section 2.3 drops a spacing arc that a path through a neighbouring polygon already implies, and the triangle test of section 3.2.1 drops an arc that a pair of arcs implies. Enclosures are first found while each axis still has the source's loose spacing and every overlap is strict. They are kept through the later passes, and each pass adds the walls that have come to face a cut since, such as the inner corner of an L-shaped wire drawn up to a contact.
 
 After the last pass, both graphs are built again on the final layout and every arc and every area rule is checked before the GDS is written. The wide-metal rules are then measured as the kit's deck measures them (see the rule guide, "Wide metal"). The output is written under a temporary name and renamed into place, and a run that stops removes the cell's old GDS and LEF first.
+
+## Wide-metal states
+
+The kit's rules M1.e and M2.e ask for a larger space (0.22 um on Metal1, 0.24 um on Metal2) where metal faces the wide part of a shape over a run longer than 1.0 um. The wide part is what is left of a shape after sizing it down and up by half of 0.3 um (0.39 um on Metal2). Longest-path placement pushes free edges towards the left and bottom sides, so a strap left free would widen without limit. Each maximal rectangle of a Metal1 or Metal2 polygon, as the source draws it, is therefore held in one of three states, and every state is a set of difference arcs.
+
+| State | Arcs | Suits |
+|---|---|---|
+| narrow | the extent across the thinner source axis at most 0.3 um (0.39 um) | long straps |
+| short | both extents at most 1.0 um, one arc in each graph | pads and tabs, such as a gate pad or the part of a strap that holds a pin landing |
+| wide | no bound. Its edges keep the wide-metal space from facing metal and 0.13 um (0.135 um) from each cell side | rails, shapes that the settings mark `[[wide]]`, and rectangles that fit no other state |
+
+A rectangle starts narrow if its source length is 1.0 um or more, and short otherwise. Rails and marked shapes are wide from the start and never change. A square is held across x when it is narrow.
+
+An edge on a side of a wide rectangle, or a rail's inner edge, keeps the wide-metal space from each edge of its layer that faces it. A pair keeps the plain space instead when a state arc holds the length of either edge at or under 1.0 um, because such a pair cannot run side by side for longer. An edge is held when its two neighbours bound a short rectangle, or the thin axis of a narrow one, such as the end of a strap that faces a rail.
+
+When longest path finds a positive cycle, the compactor collects the rectangles whose state could lift an arc on it. A `narrow` or `short` arc belongs to its rectangle, and a wide-metal space to the rectangles that could still hold one of its two edges. One of them changes state, and the pass is solved again. A change to the other no-cost state, narrow to short or short to narrow, comes before any change to wide, and among equals the rectangle lowest and then leftmost in the source goes first, whatever order the arcs were found in. A rectangle never goes back to a state it has left. A cycle on which no state can change is an infeasible source, and the run stops with exit status 2.
+
+The report lists each rectangle that left its first state, with its box in the source in lambda, and each pass record names the changes made in it. The wide-metal rules are measured again on the final layout, as described in the rule guide under "Wide metal".
 
 ## Wire length
 
@@ -107,27 +129,28 @@ The width generator gives an area arc only to boxes and to polygons under twice 
 |---|---|
 | 0 | every cell was written |
 | 1 | an input is missing or garbled, such as an unknown CIF layer, an off-grid coordinate, a pin on row 1 or 7, a rule missing from the kit's data, a missing or garbled sheet resistance or a missing schematic, or the source fails a source check. CP-SAT ending the wire-length stage without a proven optimum also gives status 1 |
-| 2 | the constraints of a cell cannot all hold. The message lists the arcs of one positive cycle, for example a transistor too wide for the row |
+| 2 | the constraints of a cell cannot all hold in any wide-metal state. The message lists the arcs of one positive cycle, for example a transistor too wide for the row |
+| 3 | compaction did not settle: the last round allowed still moved an edge or changed a state |
 
 ## Report
 
-The report holds the cell size and one record per pass: the arcs before and after removal, how many each removal step took, the least size of the axis before the row fixes it, the number of diagonal arcs, the number of edges moved, the number of wire arcs and the wire cost before and after the stage. The cost before is that of the longest-path positions with the size fixed, and the cost after is that of the written positions, as in Table 4.1 of the thesis. For inv_1, built by `make cells` on the landing that added mux2_1, einvn_1, tiehi and tielo, the first round reads as follows.
+The report holds the cell size, the number of rounds, each rectangle that left its first wide-metal state, and one record per pass: the arcs before and after removal, how many each removal step took, the least size of the axis before the row fixes it, the number of diagonal arcs, the number of edges moved, the number of wire arcs, the wire cost before and after the stage, and the state changes made in the pass. The cost before is that of the longest-path positions with the size fixed, and the cost after is that of the written positions, as in Table 4.1 of the thesis. For inv_1, built by `make cells` on the landing that added the wide-metal states, the first round reads as follows.
 
 | Pass | Arcs before | Front | Triangle | Arcs after | Least size (nm) | Diagonal | Edges moved | Wire arcs | Cost before (ohm) | Cost after (ohm) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | x | 165 | 3 | 30 | 132 | 1020 | 0 | 41 | 11 | 8.084 | 7.313 |
-| y | 197 | 9 | 59 | 129 | 3170 | 4 | 44 | 12 | 174.281 | 165.664 |
+| y | 198 | 9 | 67 | 122 | 3170 | 0 | 44 | 12 | 174.289 | 165.664 |
 
 The second round moves no edge. Its x pass starts from 15.543 ohm and ends at 13.998 ohm, higher than the first, because the y pass has made the horizontal wires narrower. The y cost is mostly the gate poly, which runs 0.13 um wide across the row. The least width of 1.02 um rounds up to three sites, so inv_1 is 1.44 um wide.
 
-The same build gives the table below for every cell, in the manner of Table 4.1 of the thesis. The arcs are those of the first round, before and after removal, and the costs those of the last round, before and after the stage.
+The same build gives the table below for every cell, in the manner of Table 4.1 of the thesis. The arcs are those of the first round, before and after removal, and the costs those of the last round, before and after the stage. Every central cell fits in the first states of its rectangles, so none changes a state. The cases in `tests/cases/state_*.cif` show the changes.
 
-| Cell | Width (um) | Rounds | x arcs | y arcs | x cost before (ohm) | x cost after (ohm) | y cost before (ohm) | y cost after (ohm) |
-|---|---|---|---|---|---|---|---|---|
-| `sable8t_inv_1` | 1.44 | 2 | 165 / 132 | 197 / 129 | 15.543 | 13.998 | 174.281 | 165.664 |
-| `sable8t_mux2_1` | 4.32 | 3 | 707 / 422 | 612 / 370 | 102.351 | 96.560 | 860.393 | 794.023 |
-| `sable8t_einvn_1` | 2.40 | 3 | 320 / 220 | 336 / 207 | 55.338 | 52.677 | 1371.446 | 1354.711 |
-| `sable8t_tiehi` | 0.96 | 3 | 139 / 100 | 199 / 115 | 109.878 | 91.310 | 56.363 | 51.626 |
-| `sable8t_tielo` | 0.96 | 3 | 144 / 104 | 208 / 116 | 110.718 | 92.434 | 56.882 | 49.158 |
-| `sable8t_tap` | 0.96 | 2 | 59 / 45 | 74 / 54 | 2.171 | 2.065 | 5.740 | 4.254 |
-| `sable8t_fill_1` | 0.48 | 2 | 21 / 21 | 22 / 17 | 0.240 | 0.240 | 0.202 | 0.202 |
+| Cell | Width (um) | Rounds | x arcs | y arcs | x cost before (ohm) | x cost after (ohm) | y cost before (ohm) | y cost after (ohm) | States changed |
+|---|---|---|---|---|---|---|---|---|---|
+| `sable8t_inv_1` | 1.44 | 2 | 165 / 132 | 198 / 122 | 15.543 | 13.998 | 174.289 | 165.664 | none |
+| `sable8t_mux2_1` | 4.32 | 2 | 707 / 422 | 616 / 366 | 102.379 | 92.074 | 864.827 | 796.293 | none |
+| `sable8t_einvn_1` | 2.40 | 3 | 320 / 220 | 337 / 209 | 55.316 | 52.659 | 1371.577 | 1354.721 | none |
+| `sable8t_tiehi` | 0.96 | 3 | 140 / 100 | 201 / 116 | 115.146 | 95.720 | 42.923 | 41.086 | none |
+| `sable8t_tielo` | 0.96 | 2 | 145 / 104 | 212 / 119 | 118.365 | 95.029 | 49.991 | 43.924 | none |
+| `sable8t_tap` | 0.96 | 2 | 59 / 45 | 74 / 50 | 2.171 | 2.065 | 5.740 | 4.254 | none |
+| `sable8t_fill_1` | 0.48 | 2 | 21 / 21 | 22 / 17 | 0.240 | 0.240 | 0.202 | 0.202 | none |

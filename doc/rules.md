@@ -16,7 +16,7 @@ The notation is the one of "TECHMIG: A Layout Tool for Technology Migration" (se
 | `A A RULE area` | area | The polygon reaches the area RULE, turned into a length as described below. | `constraints/width.py` |
 | `A B RULE` | enclosure or extension | Where an A polygon overlaps a B polygon, each edge of B has an A edge on the same side at least RULE beyond it. A gate end cap (`GatPoly Activ Gat.c`) is written the same way. | `constraints/overlap.py` (thesis 2.4) |
 | `A B RULE ends` | end cap | An enclosure that applies only on the axis along which the metal runs through the cut. | `constraints/overlap.py` |
-| `-A -A RULE wide` | wide-metal space | The larger space of a layer next to wide metal. Its width condition and run length are the kit's `RULE_w` and `RULE_cr`. See "Wide metal" below. | `constraints/spacing.py`, `constraints/narrow.py`, `retarget/wide.py` |
+| `-A -A RULE wide` | wide-metal space | The larger space of a layer next to wide metal. Its width condition and run length are the kit's `RULE_w` and `RULE_cr`. See "Wide metal" below. | `constraints/spacing.py`, `constraints/states.py`, `retarget/wide.py` |
 
 The reader itself knows five kinds, `space`, `width`, `area`, `enclose` and `wide`. An exact width is a width with the `=` qualifier, an end cap is an enclosure with `ends`, and an extension is an enclosure of the same kind. A line that pairs an inside edge with an outside edge is rejected, and so is a `wide` line that names two layers or inside edges.
 
@@ -48,7 +48,7 @@ Some kit rules depend on a shape the compactor does not build, such as the gate 
 |---|---|---|
 | pSD.i | pSD enclosure of a PFET gate, 0.30 um | 0.30 um of pSD around the whole P+ Activ in NWell, not only around the gate. This is stricter than the kit and also covers pSD.c (0.18 um). |
 | pSD.j | pSD space to an NFET gate, 0.30 um | 0.30 um from pSD to the whole N+ Activ in the substrate, not only to the gate. This is stricter than the kit and also covers pSD.d (0.18 um). |
-| M1.e, M2.e | 0.22 um (Metal1) or 0.24 um (Metal2) between lines when one of them is wider than 0.3 um (0.39 um) and they run side by side for more than 1.0 um | Every edge of a wide shape keeps the larger space from each edge of its layer that faces it, whatever the run length. Every other shape is held under the width condition. See "Wide metal" below. |
+| M1.e, M2.e | 0.22 um (Metal1) or 0.24 um (Metal2) between lines when one of them is wider than 0.3 um (0.39 um) and they run side by side for more than 1.0 um | Every edge of a wide rectangle keeps the larger space from each edge of its layer that faces it, unless a state holds one of the two edges to 1.0 um or less. Every other rectangle is held under the width condition or under the run on both axes. See "Wide metal" below. |
 | M1.c1, V1.c1, M2.c1 | 0.05 um Metal1 end cap over a contact or a Via1, 0.05 um Metal2 end cap over a Via1 | The end cap applies across the ends of the wire as the source draws it. The cell reader measures the metal through the cut's centre along x and along y and takes the longer extent as the axis along which the metal runs. The end cap applies on that axis only, or on both axes when the two extents are equal. The other sides get M1.c (0), V1.c (0.01 um) or M2.c (0.005 um). |
 | Act.d, Gat.e, M1.d, M2.d, pSD.k | minimum area | The area becomes a minimum length on the axis of the current pass. The length is the area divided by the polygon's extent across that axis as it stands at that pass, rounded up to the 5 nm grid. For a polygon that is not a rectangle, the arc holds the run of its thickest slab across the axis, and the other slabs count at their width rule, so the run makes up only the rest of the area. Such a polygon gets no area arc when it already has at least twice the rule's area. |
 
@@ -58,15 +58,9 @@ Compaction alternates x and y passes, and the last pass is a y pass, so the leng
 
 The kit's deck finds the wide part of a metal layer by sizing it down and up by half the width condition, so a shape is wide where a square more than 0.3 um (Metal1) or 0.39 um (Metal2) across fits inside it. It then asks for the larger space between that wide part and any other metal of the layer where the two run side by side for more than 1.0 um. In the kit's main deck these are the only width- or run-dependent spacing rules for the layers the compactor draws, apart from M1.f and M2.f, which cannot apply. The extra deck adds Cnt.b1 and V1.b1, which depend on the size of a contact array (see below), and the metal slit rules, which start at shapes several micrometres wide on both axes and so cannot apply in the row either.
 
-A wide shape is either a rail or a shape that the cell settings mark wide. Every other shape is held narrow, because longest-path placement pushes free edges towards the left and bottom sides and would otherwise widen a strap without limit.
+Each maximal rectangle of a Metal1 or Metal2 polygon is held in one of three states, narrow, short or wide, which the compactor guide describes under "Wide-metal states". A rail's inner edge (y = 0.22 um or 3.14 um) counts as wide.
 
-| Shape | What the compactor does |
-|---|---|
-| Rail | The rail's inner edge (y = 0.22 um or 3.14 um) keeps the wide-metal space from every edge that faces it. The rail's straps are held narrow like any other shape. |
-| Marked wide (`[[wide]]` in the settings) | Every edge keeps the wide-metal space from every edge of the layer in its shadow, and 0.13 um from each cell side (M1.e less the 0.09 um Metal1 margin), so that a narrow neighbour across the side keeps M1.e. |
-| Any other shape | Each maximal rectangle of the source polygon is held at most 0.3 um (0.39 um) across its thinner source axis, by an upper-bound arc of kind `narrow` between the edges that bound it. A square is held across x and may grow along y. |
-
-The wide-metal space is applied whatever the run length, which is stricter than the kit. After the last pass the compactor measures the rule exactly as the deck does, with KLayout, on the cell alone, beside a copy of itself and beside its mirror image. The deck runs this check shielded, so it misses two wide shapes that face each other, because each wide part is shielded by its own metal edge. The compactor checks unshielded, which catches that pair too. A breach stops the run with exit status 1 and leaves no GDS.
+The wide-metal space is applied to a pair whose run can pass 1.0 um, and also across the diagonal, which is stricter than the kit. After the last pass the compactor measures the rule exactly as the deck does, with KLayout, on the cell alone, beside a copy of itself and beside its mirror image. The deck runs this check shielded, so it misses two wide shapes that face each other, because each wide part is shielded by its own metal edge. The compactor checks unshielded, which catches that pair too. A breach stops the run with exit status 1 and leaves no GDS.
 
 ## Kit rules and where they are held
 
