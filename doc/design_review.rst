@@ -505,13 +505,14 @@ The swap is therefore planted twice:
 Cases from the review of the wide-metal states
 ==============================================
 
-The narrow arcs of DR-12 refused legal sources: a pad or a tab that must reach
-its pin's landing could not grow past 0.3 um across its thin axis. The plan
-was changed to three states per rectangle and reviewed again (DR-16 to DR-21
-of "Design review of the architecture"). The sources that showed the cases were
-not handed over, so each case has a source of the project's own in
-``tests/cases/``. Every unmarked ``state_*`` case below stopped with exit
-status 2 on main at bfee25b, the commit before this work.
+The narrow arcs of DR-12 refused legal sources. A pad or a tab that must
+reach its pin's landing could not grow past 0.3 um across its thin axis. The
+architecture now gives each Metal rectangle one of three states, and "Design
+review of the architecture" lists the cases as DR-16 to DR-21. WM-1 was found
+while testing them. The sources that showed the cases were not handed over,
+so each case has a source of the project's own in ``tests/cases/``. Every
+unmarked ``state_*`` case below stopped with exit status 2 on main at
+bfee25b, the commit before this work.
 
 .. list-table::
    :header-rows: 1
@@ -610,7 +611,7 @@ status 2 on main at bfee25b, the commit before this work.
        that moves, tiehi after two; the limit; ``--rounds 1`` exits 3 and
        leaves no GDS or LEF; the keep-or-move rule at equal, higher and
        lower cost and with a broken arc
-   * - DR-22
+   * - WM-1
      - Every built case measured with the kit's deck. The compactor's own
        check is stricter than the deck, which misses two wide shapes that
        face each other, so the kit's own measure was not yet in the tests.
