@@ -592,8 +592,9 @@ bfee25b, the commit before this work.
        length at or under 1.0 um. A strap's end that faces a rail now keeps
        M1.b, as the deck asks, where it used to keep M1.e.
      - ``test_wide_space_by_run``, ``test_rail_inner_edge_space`` and
-       ``test_pads_closer_than_wide_space`` (strap B goes wide and keeps
-       between 0.18 and 0.22 um from pad Y); ``test_rail_spaces`` in
+       ``test_pads_closer_than_wide_space`` (strap B goes wide and comes
+       out 0.18 um from pad Y, where the landings leave at most 0.20 um);
+       ``test_rail_spaces`` in
        ``tests/test_arc_counts.py``
    * - DR-21
      - Rounds that did not settle. tielo still moved edges in its third
