@@ -145,7 +145,7 @@ def is_wide(edge):
 
 
 def _bounds(rectangle, axis):
-    """Whether the rectangle's state holds its extent along axis, and to what."""
+    """Whether the rectangle's state holds its extent along axis."""
     if rectangle.state == SHORT:
         return True
     return rectangle.state == NARROW and rectangle.thin_axis() == axis
