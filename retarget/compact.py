@@ -78,13 +78,13 @@ def wire_arcs(cell, axis, sheet):
     across it. Its cost is the sheet resistance over that width, in micro-ohm per nm of length.
     """
     wires = []
-    for polygon, low, high, cost in _wire_pairs(cell, axis, sheet):
+    for low, high, cost in _wire_pairs(cell, axis, sheet):
         wires.append(Wire(low.node, high.node, cost, f"{low.name} {high.name}"))
     return wires
 
 
 def _wire_pairs(cell, axis, sheet):
-    """Each wire's polygon, its two edges and its cost per nm of length."""
+    """Each wire's two edges and its cost per nm of length."""
     for polygon in cell.polygons:
         resistance = sheet.get(polygon.layer)
         if resistance is None:
@@ -96,12 +96,12 @@ def _wire_pairs(cell, axis, sheet):
                 raise RetargetError(f"{polygon.name}: {low.name} and {high.name} share no span")
 
             # round half up, in integers
-            yield polygon, low, high, (2 * resistance * MICRO_PER_MILLI + shared) // (2 * shared)
+            yield low, high, (2 * resistance * MICRO_PER_MILLI + shared) // (2 * shared)
 
 
 def cell_cost(cell, sheet):
     """Wire cost of both axes at the present edge positions, in micro-ohm."""
-    return sum(cost * (high.pos - low.pos) for axis in "xy" for _, low, high, cost in _wire_pairs(cell, axis, sheet))
+    return sum(cost * (high.pos - low.pos) for axis in "xy" for low, high, cost in _wire_pairs(cell, axis, sheet))
 
 
 def hold_large_areas(cell, axis, context, graph, least):
@@ -269,8 +269,9 @@ def under_area(cell, rules):
 
 def verify(cell, context):
     """Generate both graphs again on the final layout, check every arc, area rule and wide-metal rule."""
-    for line in under_area(cell, context.rules)[:1]:
-        raise RetargetError(f"{cell.name}: {line}")
+    lines = under_area(cell, context.rules)
+    if lines:
+        raise RetargetError(f"{cell.name}: {lines[0]}")
     for axis in ("x", "y"):
         graph = build_graph(cell, axis, context)
         size = context.width if axis == "x" else context.row.height
