@@ -4,6 +4,7 @@ from types import SimpleNamespace
 
 import klayout.db as db
 
+from retarget import compact, layout, settings as settings_module, source
 from retarget.graph import Graph
 
 
@@ -31,3 +32,11 @@ def shapes(path):
         )
         found[(info.layer, info.datatype)] = (sorted(str(polygon) for polygon in region.merged().each()), texts)
     return top.name, layout.dbu, found
+
+
+def prepared(path, tech, row, rule_table):
+    """The cell that a settings file builds, and its compaction context."""
+    rules, classes = rule_table
+    settings = settings_module.read(path, row)
+    cell = layout.build(source.read(settings.source, row.lambda_nm), settings, row, classes)
+    return cell, compact.Context(rules, row, row.landing(tech), sheet=tech.sheet_mohm)

@@ -6,17 +6,15 @@ from pathlib import Path
 
 import pytest
 
-from retarget import RetargetError, compact, layout, settings as settings_module, source
+from helpers import prepared
+from retarget import RetargetError, compact
 from retarget.graph import SINK, SOURCE, Graph
 
 ROOT = Path(__file__).resolve().parents[1]
 
 
 def build(path, tech, row, rule_table, rounds=None):
-    rules, classes = rule_table
-    settings = settings_module.read(path, row)
-    cell = layout.build(source.read(settings.source, row.lambda_nm), settings, row, classes)
-    context = compact.Context(rules, row, row.landing(tech), sheet=tech.sheet_mohm)
+    cell, context = prepared(path, tech, row, rule_table)
     return cell, context, compact.compact(cell, context, rounds)
 
 
@@ -37,10 +35,7 @@ def test_rounds_taken(name, rounds, tech, row, rule_table):
 
 # check DR-21: two rounds for each possible state change, and two more
 def test_round_limit(tech, row, rule_table):
-    rules, classes = rule_table
-    settings = settings_module.read(ROOT / "source" / "inv_1.toml", row)
-    cell = layout.build(source.read(settings.source, row.lambda_nm), settings, row, classes)
-    context = compact.Context(rules, row, row.landing(tech), sheet=tech.sheet_mohm)
+    cell, context = prepared(ROOT / "source" / "inv_1.toml", tech, row, rule_table)
     limit = compact.round_limit(cell, context)
     print(f"inv_1: {limit} rounds allowed")
     assert limit == 2 * len([r for p in cell.polygons for r in p.rectangles or () if not r.fixed]) + 2

@@ -5,7 +5,8 @@ from types import SimpleNamespace
 import pytest
 
 import kitdrc
-from retarget import compact, layout, settings as settings_module, source, wide
+from helpers import prepared
+from retarget import compact, wide
 from retarget.constraints import spacing, states, user
 from retarget.graph import SOURCE, Arc, Graph
 from retarget.rules import Rule
@@ -233,10 +234,7 @@ BUILT = {
 
 
 def compact_case(name, cases, tech, row, rule_table):
-    rules, classes = rule_table
-    settings = settings_module.read(cases / f"{name}.toml", row)
-    cell = layout.build(source.read(settings.source, row.lambda_nm), settings, row, classes)
-    context = compact.Context(rules, row, row.landing(tech), sheet=tech.sheet_mohm)
+    cell, context = prepared(cases / f"{name}.toml", tech, row, rule_table)
     return SimpleNamespace(cell=cell, context=context, result=compact.compact(cell, context))
 
 
