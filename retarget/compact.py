@@ -66,7 +66,7 @@ def axis_edges(cell, axis):
 
 def build_graph(cell, axis, context):
     """Every constraint of one axis, without the cell's size."""
-    graph = Graph(axis, axis_edges(cell, axis))
+    graph = Graph(axis, axis_edges(cell, axis), context.row.lambda_nm)
     constraints.generate(cell, graph, context)
     return graph
 
@@ -279,7 +279,7 @@ def verify(cell, context):
         position = [0, size] + [edge.pos for edge in graph.edges]
         broken = check(graph, position)
         if broken:
-            lines = [f"{graph.names[a.tail]} -> {graph.names[a.head]} {a.weight} {a.kind} {a.note}" for a in broken[:10]]
+            lines = [f"{graph.where(a.tail)} -> {graph.where(a.head)}  {a.weight} nm  {a.kind} {a.note}" for a in broken[:10]]
             raise RetargetError(f"{cell.name}: {len(broken)} {axis} arcs fail on the final layout:\n  " + "\n  ".join(lines))
 
     # check wide-metal spacing as the kit's deck measures it

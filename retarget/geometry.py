@@ -17,6 +17,8 @@ class Edge:
     node: int = -1
     fixed: tuple = None
     wide: bool = False
+    # position and span in the source, kept for messages
+    origin: tuple = None
 
     def span(self):
         """Extent along the other axis, from the neighbouring edges."""
@@ -27,9 +29,23 @@ class Edge:
         return (min(before, after), max(before, after))
 
     @property
+    def side(self):
+        return {("x", 1): "left", ("x", -1): "right", ("y", 1): "bottom", ("y", -1): "top"}[(self.axis, self.inside)]
+
+    @property
     def name(self):
-        side = {("x", 1): "left", ("x", -1): "right", ("y", 1): "bottom", ("y", -1): "top"}
-        return f"{self.poly.name}.{side[(self.axis, self.inside)]}{self.index}"
+        return f"{self.poly.name}.{self.side}{self.index}"
+
+    def where(self, lambda_nm):
+        """Layer, side and source position in lambda, as a user finds the edge in the source."""
+        if self.origin is None:
+            return self.name
+        pos, (low, high) = self.origin
+        across = "y" if self.axis == "x" else "x"
+        owner = self.poly.layer
+        if owner == "Landing":
+            owner = f"pin {self.poly.name.removeprefix('landing_')} landing"
+        return f"{owner} {self.side} edge at {self.axis} {_lambda(pos, lambda_nm)}, {across} {_lambda(low, lambda_nm)} to {_lambda(high, lambda_nm)}"
 
 
 @dataclass(eq=False)
@@ -107,6 +123,10 @@ class Polygon:
         return self.extent2(axis, 2 * across + 1)
 
 
+def _lambda(value, lambda_nm):
+    return f"{value / lambda_nm:g}"
+
+
 def from_points(points, layer, name=""):
     """Build a polygon from rectilinear vertices, dropping collinear ones."""
     cleaned = []
@@ -149,6 +169,10 @@ def from_points(points, layer, name=""):
         edge.poly = polygon
         edge.index = index
         polygon.edges.append(edge)
+
+    # keep the source positions
+    for edge in polygon.edges:
+        edge.origin = (edge.pos, edge.span())
     return polygon
 
 

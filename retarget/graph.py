@@ -20,13 +20,20 @@ class Arc:
 class Graph:
     """Nodes are edges of one axis plus S and T; an arc u -> v of weight w means x_v - x_u >= w."""
 
-    def __init__(self, axis, edges):
+    def __init__(self, axis, edges, lambda_nm=100):
         self.axis = axis
+        self.lambda_nm = lambda_nm
         self.edges = list(edges)
         self.names = ["S", "T"] + [edge.name for edge in self.edges]
         for number, edge in enumerate(self.edges, 2):
             edge.node = number
         self.arcs = {}
+
+    def where(self, node):
+        """A node as messages name it: S, T, or an edge by layer, side and source position."""
+        if node < 2:
+            return self.names[node]
+        return self.edges[node - 2].where(self.lambda_nm)
 
     def __len__(self):
         return len(self.names)

@@ -11,8 +11,9 @@ class PositiveCycle(RetargetError):
 
     def __init__(self, graph, cycle):
         self.cycle = cycle
-        lines = [f"  {graph.names[a.tail]} -> {graph.names[a.head]}  {a.weight} nm  {a.kind} {a.note}" for a in cycle]
-        super().__init__(f"positive cycle in the {graph.axis} graph:\n" + "\n".join(lines))
+        lines = [f"  {graph.where(a.tail)} -> {graph.where(a.head)}  {a.weight} nm  {a.kind} {a.note}" for a in cycle]
+        heading = f"positive cycle in the {graph.axis} graph, with edges at their source positions in lambda:"
+        super().__init__(heading + "\n" + "\n".join(lines))
 
 
 def longest_path(graph):
@@ -20,7 +21,7 @@ def longest_path(graph):
     position, through, changed_node = _relax(graph, SOURCE, forward=True)
     if changed_node is not None:
         raise PositiveCycle(graph, _cycle(through, changed_node, len(graph)))
-    missing = [graph.names[node] for node, value in enumerate(position) if value is None]
+    missing = [graph.where(node) for node, value in enumerate(position) if value is None]
     if missing:
         raise RetargetError(f"{graph.axis} graph: no path from S to {', '.join(missing[:5])}")
     return position
@@ -126,7 +127,7 @@ def minimise_wires(graph, wires, least, workers=1, limit=DETERMINISTIC_LIMIT):
     arcs = graph.arc_list()
     for arc in arcs:
         if arc.weight % GRID_NM:
-            raise RetargetError(f"{graph.axis} arc {graph.names[arc.tail]} -> {graph.names[arc.head]} of {arc.weight} nm is off the {GRID_NM} nm grid")
+            raise RetargetError(f"{graph.axis} arc {graph.where(arc.tail)} -> {graph.where(arc.head)} of {arc.weight} nm is off the {GRID_NM} nm grid")
 
     # bound each node between its least and greatest position
     size = least[SINK]

@@ -10,7 +10,7 @@ from retarget.graph import Graph
 
 def graph_of(names, arcs):
     """A graph on named nodes; arcs are (tail, head, weight) with S and T as ends."""
-    graph = Graph("x", [SimpleNamespace(name=name) for name in names])
+    graph = Graph("x", [SimpleNamespace(name=name, where=lambda lambda_nm, name=name: name) for name in names])
     number = {name: index for index, name in enumerate(graph.names)}
     for tail, head, weight in arcs:
         graph.add(number[tail], number[head], weight, "space")

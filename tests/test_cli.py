@@ -1,14 +1,17 @@
 """retarget command tests."""
 
+import re
 import shutil
 import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from helpers import shapes
+from retarget import source
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -35,11 +38,39 @@ def test_positive_cycle_exit(tmp_path):
     gds = stale(tmp_path, "sable8t_positive_cycle")
     done = run(CASES / "positive_cycle.toml", tmp_path)
     assert done.returncode == 2, done.stderr
-    assert "positive cycle in the y graph" in done.stderr
-    for arc in ("transistor MN0 W", "enclose Gat.c", "margin GatPoly", "T -> S  -3360 nm  user cell size"):
+    assert "positive cycle in the y graph, with edges at their source positions in lambda:" in done.stderr
+    for arc in ("transistor MN0 W", "enclose Gat.c", "margin GatPoly", "T -> S  -3360 nm  user cell size",
+                "Activ bottom edge at y 10, x 4 to 20 -> Activ top edge at y 30, x 4 to 20  3200 nm  transistor MN0 W"):
         assert arc in done.stderr
     assert "Traceback" not in done.stderr
     assert not gds.exists()
+
+
+EDGE = re.compile(r"(\w+) (left|right|bottom|top) edge at ([xy]) (-?[\d.]+), [xy] (-?[\d.]+) to (-?[\d.]+)")
+
+
+# find each named edge on the source outline
+def test_positive_cycle_edges_lie_in_source(tmp_path):
+    done = run(CASES / "positive_cycle.toml", tmp_path)
+    assert done.returncode == 2, done.stderr
+    named = EDGE.findall(done.stderr)
+    assert len(named) == 8, done.stderr
+    drawn = source.read(CASES / "positive_cycle.cif")
+    for layer, side, axis, pos, low, high in named:
+        print(f"checking {layer} {side} edge at {axis} {pos}")
+        region = db.Region()
+        for points in drawn.shapes[layer]:
+            region.insert(db.Polygon([db.Point(x, y) for x, y in points]))
+        region.merge()
+        pos, low, high = (round(float(value) * 100) for value in (pos, low, high))
+        assert low < high
+        # probe a 1 nm square 2 nm each side of the edge, clear of its corners
+        inside, outside = (pos + 2, pos - 3) if side in ("left", "bottom") else (pos - 3, pos + 2)
+        for across in (low + 2, (low + high) // 2, high - 3):
+            for along, material in ((inside, True), (outside, False)):
+                corner = (along, across) if axis == "x" else (across, along)
+                probe = db.Region(db.Box(*corner, corner[0] + 1, corner[1] + 1))
+                assert region.interacting(probe).is_empty() != material
 
 
 # stop on a source error

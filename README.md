@@ -38,6 +38,20 @@ To retarget one cell by itself:
 
 Before it compacts, the command compares the source with the cell's schematic in `cells/` (see `doc/compactor.md`). It exits with status 1 on an input error or a source that does not match its schematic, and with status 2 when the constraints cannot all hold in any wide-metal state, printing the arcs of one positive cycle. It exits with status 3 when compaction has not settled by its round limit. A run that stops leaves no GDS at the output path.
 
+A positive cycle names each edge by its layer, its side and its place in the source, in lambda, so you can find it in the CIF. The case `tests/cases/positive_cycle.toml` sets an NMOS 3.2 um wide in a 3.36 um row, and the command prints:
+
+```
+retarget: positive cycle in the y graph, with edges at their source positions in lambda:
+  Activ top edge at y 30, x 4 to 20 -> GatPoly top edge at y 34, x 11 to 13  180 nm  enclose Gat.c
+  GatPoly top edge at y 34, x 11 to 13 -> T  90 nm  margin GatPoly
+  T -> S  -3360 nm  user cell size
+  S -> GatPoly bottom edge at y 6, x 11 to 13  90 nm  margin GatPoly
+  GatPoly bottom edge at y 6, x 11 to 13 -> Activ bottom edge at y 10, x 4 to 20  180 nm  enclose Gat.c
+  Activ bottom edge at y 10, x 4 to 20 -> Activ top edge at y 30, x 4 to 20  3200 nm  transistor MN0 W
+```
+
+Each line is one constraint: the second edge must lie at least the given distance past the first, for the rule or reason at the end. S and T are the cell's low and high sides, and a negative distance is an upper bound. Here the transistor's width, the two gate end caps and the poly margins need 3.74 um, more than the row holds.
+
 ## Tests and sign-off
 
 ```

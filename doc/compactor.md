@@ -129,7 +129,7 @@ The width generator gives an area arc only to boxes and to polygons under twice 
 |---|---|
 | 0 | every cell was written |
 | 1 | an input is missing or garbled, such as an unknown CIF layer, an off-grid coordinate, a pin on row 1 or 7, a rule missing from the kit's data, a missing or garbled sheet resistance or a missing schematic, or the source fails a source check. CP-SAT ending the wire-length stage without a proven optimum also gives status 1 |
-| 2 | the constraints of a cell cannot all hold in any wide-metal state. The message lists the arcs of one positive cycle, for example a transistor too wide for the row |
+| 2 | the constraints of a cell cannot all hold in any wide-metal state. The message lists the arcs of one positive cycle, for example a transistor too wide for the row, and names each edge by layer, side and source position in lambda |
 | 3 | compaction did not settle: the last round allowed still moved an edge or changed a state |
 
 ## Report
