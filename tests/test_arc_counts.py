@@ -4,6 +4,8 @@ from collections import Counter
 
 from retarget import compact, layout, settings as settings_module, source
 
+from helpers import prepared
+
 # Arcs of tests/cases/three_straps, read off its graphs arc by arc. The case has
 # the two rails and three Metal1 straps, 0.4 um wide and 2.4 um tall, side by side
 # between them.
@@ -74,3 +76,22 @@ def test_report_counts(cases, tech, row, rule_table):
     x_pass, y_pass = result.passes[:2]
     assert (x_pass.arcs_before, x_pass.front_removed, x_pass.triangle_removed, x_pass.arcs_after) == (26, 1, 0, 25)
     assert (y_pass.arcs_before, y_pass.front_removed, y_pass.triangle_removed, y_pass.arcs_after) == (27, 0, 6, 21)
+
+
+# Arc counts of every pass of inv_1, as its build report gave them at c7938b2. A
+# change to any constraint generator moves them, for example a notch probe that
+# misses the line where two spans only touch.
+INV_1_PASSES = [
+    (1, "x", 165, 3, 30, 132),
+    (1, "y", 198, 9, 67, 122),
+    (2, "x", 164, 2, 30, 132),
+    (2, "y", 198, 9, 67, 122),
+]
+
+
+def test_inv_1_report_counts(root, tech, row, rule_table):
+    cell, context = prepared(root / "source" / "inv_1.toml", tech, row, rule_table)
+    result = compact.compact(cell, context)
+    found = [(p.round, p.axis, p.arcs_before, p.front_removed, p.triangle_removed, p.arcs_after) for p in result.passes]
+    print("inv_1 passes:", found)
+    assert found == INV_1_PASSES

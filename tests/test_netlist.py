@@ -107,6 +107,20 @@ def test_two_entries_on_one_gate_fail(cases, row, rule_table):
     ]
 
 
+# name an entry off every gate
+def test_entry_on_no_gate_fails(cases, row):
+    settings = settings_module.read(cases / "netlist_buf.toml", row)
+
+    # move MN1 from its gate at (52, 14) lambda onto its drain
+    entries = [dataclasses.replace(entry, at=(6000, 1400)) if entry.name == "MN1" else entry
+               for entry in settings.transistors]
+    settings = dataclasses.replace(settings, transistors=entries)
+    circuit, extractor, _ = netlist.extract(source.read(settings.source), settings.cell)
+    assert netlist.name_devices(circuit, extractor, settings) == [
+        "transistor MN1 of the settings lies on no source gate",
+    ]
+
+
 # stop on a schematic that cannot be read
 def test_default_schematic_path(root, row):
     settings = settings_module.read(root / "source" / "inv_1.toml", row)

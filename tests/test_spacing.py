@@ -146,3 +146,15 @@ def test_front_relation_at_equality(make_cell, make_context, short, kept):
     assert graph.arcs[key].note == "Other.a"
     assert graph.trim_front() == (0 if kept else 1)
     assert (key in graph.arcs) == kept
+
+
+# probe on the line where the spans only touch, whichever side the far span lies
+@pytest.mark.parametrize("near_box, far_box, expected", [
+    ((0, 0, 100, 100), (300, 100, 400, 300), (400, 200)),
+    ((0, 100, 100, 300), (300, 0, 400, 100), (400, 200)),
+])
+def test_probe_of_touching_spans(near_box, far_box, expected):
+    near = right_edge(box("Metal1", *near_box))
+    far = left_edge(box("Metal1", *far_box))
+    print(f"probe between {near_box} and {far_box}: {spacing.probe(near, far)}")
+    assert spacing.probe(near, far) == expected

@@ -2,7 +2,7 @@
 
 import pytest
 
-from retarget import GRID_NM, RetargetError
+from retarget import GRID_NM, RetargetError, compact
 from retarget.constraints import width
 from retarget.geometry import box, from_points
 from retarget.graph import SINK, SOURCE, Graph
@@ -202,3 +202,17 @@ def test_neck_held_in_compaction(make_cell, make_context):
     left = next(edge for edge in cell.polygons[0].axis_edges("x") if edge.pos == 340)
     right = next(edge for edge in cell.polygons[0].axis_edges("x") if edge.pos == 345)
     assert position[right.node] - position[left.node] >= 160
+
+
+# pass a box of exactly its area rule on the final layout, and fail one 5 nm short
+@pytest.mark.parametrize("top, passes", [(500, True), (495, False)])
+def test_final_area_check_at_the_rule(make_cell, make_context, top, passes):
+    cell = make_cell(("Metal1", (200, 200, 500, top)))
+    context = make_context([Rule("area", "Metal1", "Metal1", "M1.d", 0, 0.09, "area")])
+    context.width = 960
+    print(f"Metal1 box of {cell.polygons[0].area()} nm2 against M1.d of 90000 nm2")
+    if passes:
+        compact.verify(cell, context)
+    else:
+        with pytest.raises(RetargetError, match=r"Metal1\d has 0.0885 um2, under M1.d"):
+            compact.verify(cell, context)

@@ -169,6 +169,15 @@ def test_report_keeps_cost_per_pass(tech, row, rule_table):
     assert any(record.cost_after_ohm < record.cost_before_ohm for record in result.passes)
 
 
+# bound a node that has no path to T
+def test_node_without_path_to_sink():
+    arcs = [("S", "a", 10), ("a", "T", 0), ("T", "a", -20), ("S", "T", 100), ("T", "S", -100), ("S", "e", 10)]
+    graph, number = graph_of("ae", arcs)
+    position = minimise_wires(graph, [], longest_path(graph))
+    print(f"a at {position[number['a']]} nm, e at {position[number['e']]} nm")
+    assert (position[number["a"]], position[number["e"]]) == (80, 10)
+
+
 # stop on any status but OPTIMAL
 def test_zero_deterministic_limit_fails(tech, row, rule_table):
     with pytest.raises(RetargetError, match=r"CP-SAT ended the x wire-length stage \(wire cost\) with status UNKNOWN"):
