@@ -630,3 +630,23 @@ def test_deck_disable_target(edge, state, target):
     assert target in measure(first, "d1_0")
     assert f"bp o 0 i=v(g)*(v(o)-({1.2 if edge == 'rise' else 0:g}))" in deck_text
     assert len(table.runs) == len(POINTS)
+
+
+# release the enable pull at the times the characterisation guide gives
+@pytest.mark.parametrize("edge, state", [("rise", {"A": 0}), ("fall", {"A": 1})])
+def test_deck_enable_release_times(edge, state):
+    guide = (ROOT / "doc" / "characterisation.md").read_text()
+    found = re.search(r"held at 1 S until (\d+) ps before the enable edge starts and falls to zero by (\d+) ps before it", guide)
+    assert found, "doc/characterisation.md no longer gives the enable pull's times"
+    hold_ps, release_ps = (int(value) for value in found.groups())
+
+    enable = [arc for arc in arcs(["A", "TE_B"], "Z", "!A", "TE_B") if arc.kind == "three_state_enable"][0]
+    deck_text = deck.table("sable8t_case_einvn", EINVN, case_corner(), "case enable", enable, state, [edge], POINTS, 2.0).text()
+    start = float(re.search(r"alterparam ta=(\S+)", "\n".join(run_blocks(deck_text)[0])).group(1)) * 1e12
+    pull = re.findall(r"^vg g 0 pwl\(0 1 (\S+)n 1 (\S+)n 0\)$", deck_text, re.MULTILINE)
+    assert len(pull) == 1, "the enable deck has no single pull source"
+    held, released = (float(value) * 1e3 for value in pull[0])
+    print(f"{edge}: edge at {start:g} ps, pull held to {held:g} ps, off at {released:g} ps")
+    assert start - held == pytest.approx(hold_ps)
+    assert start - released == pytest.approx(release_ps)
+    assert f"bp o 0 i=v(g)*(v(o)-({0 if edge == 'rise' else 1.2:g}))" in deck_text

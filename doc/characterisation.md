@@ -37,7 +37,7 @@ The input is a straight ramp from rail to rail whose 20 % to 80 % time is the ta
 | Internal energy | Energy drawn from the supply from the start of the input edge to the start of the next edge, less the leakage over that time (the supply current at its end), less C·VDD² of the load when the output rises. In `rise_power` or `fall_power` by the output's edge, in pJ. |
 | Input capacitance | Charge that the input source delivers over an edge, divided by the supply. `rise_capacitance` and `fall_capacitance` are the means over all table points of the pin's arcs, the range gives the least and the greatest, and `capacitance` is the mean of the two. |
 | Leakage | Power drawn from the supply and from every input held high, at an operating point, for each input state. `cell_leakage_power` is the mean of the states. |
-| Three-state enable | The output is held at the rail opposite to its new value by a 1 S pull, which is released 20 ps before the enable edge starts. Delay and slew then follow the definitions above. |
+| Three-state enable | The output is held at the rail opposite to its new value by a 1 S pull. The pull is held at 1 S until 40 ps before the enable edge starts and falls to zero by 20 ps before it. Delay and slew then follow the definitions above. |
 | Three-state disable | The output is driven to its rail. A 10 kΩ resistor to the opposite rail is connected when the enable input crosses 50 %. The delay runs from that crossing to the output moving 10 % of the supply off its rail, and the transition is the output's 20 % to 80 % time under the pull. `cell_rise` is 0 to Z and `cell_fall` is 1 to Z. The arc carries no energy. |
 | Three-state output capacitance | With the driver off, the output is driven by a ramp source from 0 to the supply and back, at a slew of 0.3294 ns. The charge over swing of each edge is averaged over the input states that leave the driver off. |
 
