@@ -47,7 +47,8 @@ views: lib
 compare: $(VENV_DIR)/.stamp
 	$(VENV_PYTHON) -m char.compare --lib lib --out doc/compare.md
 
-pytest: $(VENV_DIR)/.stamp
+# Some tests read the extracted cells, the LEF and the Liberty of the build
+pytest: build/lib.stamp $(VENV_DIR)/.stamp
 	$(VENV_PYTHON) -m pytest -q
 
 signoff: lib
