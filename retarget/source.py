@@ -40,9 +40,12 @@ class Source:
 
 
 def _commands(text, path):
-    """Split CIF text into commands, dropping comments."""
+    """Split CIF text into commands with their line numbers, dropping comments."""
     depth = 0
-    cleaned = []
+    line = 1
+    start = None
+    current = []
+    commands = []
     for character in text:
         if character == "(":
             depth += 1
@@ -50,15 +53,24 @@ def _commands(text, path):
             depth -= 1
             if depth < 0:
                 raise RetargetError(f"{path}: unbalanced ')' in a comment")
+        elif depth == 0 and character == ";":
+            if start is not None:
+                commands.append((start, "".join(current).strip()))
+            start = None
+            current = []
         elif depth == 0:
-            cleaned.append(character)
+            if start is None and not character.isspace():
+                start = line
+            current.append(character)
+        if character == "\n":
+            line += 1
     if depth:
         raise RetargetError(f"{path}: unclosed comment")
-    parts = [part.strip() for part in "".join(cleaned).split(";")]
-    parts = [part for part in parts if part]
-    if not parts or parts[-1] != "E":
+    if start is not None:
+        commands.append((start, "".join(current).strip()))
+    if not commands or commands[-1][1] != "E":
         raise RetargetError(f"{path}: no End command")
-    return parts
+    return commands
 
 
 def _integers(words, count, path, command):
@@ -68,6 +80,36 @@ def _integers(words, count, path, command):
         return [int(word) for word in words[:count]]
     except ValueError as error:
         raise RetargetError(f"{path}: '{command}' has a non-integer value") from error
+
+
+def _outline_fault(points):
+    """Where a rectilinear outline crosses or touches itself."""
+    # drop repeated points, since a zero-length edge crosses nothing
+    outline = [point for index, point in enumerate(points) if point != points[index - 1]]
+    count = len(outline)
+    edges = [(outline[index], outline[(index + 1) % count]) for index in range(count)]
+
+    # intersect every pair of edges as boxes
+    for first in range(count):
+        for second in range(first + 1, count):
+            (ax0, ay0), (ax1, ay1) = edges[first]
+            (bx0, by0), (bx1, by1) = edges[second]
+            low_x, high_x = max(min(ax0, ax1), min(bx0, bx1)), min(max(ax0, ax1), max(bx0, bx1))
+            low_y, high_y = max(min(ay0, ay1), min(by0, by1)), min(max(ay0, ay1), max(by0, by1))
+            if low_x > high_x or low_y > high_y:
+                continue
+            single = low_x == high_x and low_y == high_y
+
+            # adjacent edges share a vertex and overlap only where they fold back
+            if second == first + 1 or (first == 0 and second == count - 1):
+                if not single:
+                    return "touches", outline[second] if second == first + 1 else outline[0]
+                continue
+
+            if not single or (low_x, low_y) in edges[first] + edges[second]:
+                return "touches", (low_x, low_y)
+            return "crosses", (low_x, low_y)
+    return None
 
 
 def read(path, lambda_nm=100):
@@ -94,7 +136,7 @@ def read(path, lambda_nm=100):
             raise RetargetError(f"{path}: '{command}' coordinate {nm} nm is off the {lambda_nm} nm lambda grid")
         return nm
 
-    for command in commands:
+    for line, command in commands:
         words = command.replace(",", " ").split()
         head = words[0]
         if head == "DS":
@@ -163,6 +205,10 @@ def read(path, lambda_nm=100):
                 following = points[(index + 1) % len(points)]
                 if point[0] != following[0] and point[1] != following[1]:
                     raise RetargetError(f"{path}: inclined edge in '{command}'")
+            fault = _outline_fault(points)
+            if fault:
+                kind, (x, y) = fault
+                raise RetargetError(f"{path}, line {line}: polygon outline {kind} itself at ({x // lambda_nm}, {y // lambda_nm}) lambda")
             source.shapes.setdefault(CIF_LAYERS[layer], []).append(points)
         elif head == "94":
             if scale is None:

@@ -54,6 +54,17 @@ def test_source_error_exit(tmp_path):
     assert not gds.exists()
 
 
+# stop on an outline that crosses itself, naming its line and point
+def test_crossing_outline_exit(tmp_path):
+    gds = stale(tmp_path, "sable8t_three_straps_crossing")
+    done = run(CASES / "three_straps_crossing.toml", tmp_path)
+    print(done.stderr.strip())
+    assert done.returncode == 1, done.stderr
+    assert f"{CASES / 'three_straps_crossing.cif'}, line 8: polygon outline crosses itself at (14, 30) lambda" in done.stderr
+    assert "Traceback" not in done.stderr
+    assert not gds.exists()
+
+
 # stop on a settings error, removing the old GDS
 def test_settings_error_exit(tmp_path):
     gds = stale(tmp_path, "sable8t_pin_row_1")

@@ -62,6 +62,95 @@ def test_bad_source_fails(cases, name):
         source.read(cases / name)
 
 
+# refuse outlines that cross or touch themselves, naming the line and point
+BAD_OUTLINE_CASES = {
+    "cif_outline_crossing.cif": "line 7: polygon outline crosses itself at (16, 14) lambda",
+    "cif_outline_corner.cif": "line 6: polygon outline touches itself at (16, 14) lambda",
+}
+
+
+@pytest.mark.parametrize("name", BAD_OUTLINE_CASES)
+def test_bad_outline_case_fails(cases, name):
+    print(f"{name}: expecting '{BAD_OUTLINE_CASES[name]}'")
+    with pytest.raises(RetargetError) as caught:
+        source.read(cases / name)
+    assert str(caught.value) == f"{cases / name}, {BAD_OUTLINE_CASES[name]}"
+
+
+def test_legal_outline_case_reads(cases):
+    drawn = source.read(cases / "cif_outline_legal.cif")
+    print(f"cif_outline_legal.cif: {drawn.shapes['Metal1'][1]}")
+    assert drawn.shapes["Metal1"] == [
+        [(0, -400), (3600, -400), (3600, 400), (0, 400)],
+        [(400, 1000), (2000, 1000), (2000, 2600), (3200, 2600), (3200, 3000), (1600, 3000), (1600, 1400), (400, 1400)],
+    ]
+
+
+def polygon_source(folder, name, points):
+    """A source of one Metal1 polygon in lambda, drawn on line 4."""
+    path = folder / (name.replace(" ", "_") + ".cif")
+    values = " ".join(f"{x} {y}" for x, y in points)
+    path.write_text(f"({name});\nDS 1 10 1;\nL CMF;\nP {values};\nDF;\nE\n")
+    return path
+
+
+def signed_area(points):
+    return sum(x0 * y1 - x1 * y0 for (x0, y0), (x1, y1) in zip(points, points[1:] + points[:1])) / 2
+
+
+L_SHAPE = [(0, 0), (6, 0), (6, 2), (2, 2), (2, 8), (0, 8)]
+SPIRAL = [(0, 0), (12, 0), (12, 12), (0, 12), (0, 4), (8, 4), (8, 8), (6, 8), (6, 6), (2, 6), (2, 10), (10, 10), (10, 2), (0, 2)]
+LEGAL_OUTLINES = {
+    "L": L_SHAPE,
+    "L clockwise": L_SHAPE[::-1],
+    "U": [(0, 0), (10, 0), (10, 8), (8, 8), (8, 2), (2, 2), (2, 8), (0, 8)],
+    "comb": [(0, 0), (14, 0), (14, 8), (12, 8), (12, 2), (10, 2), (10, 8), (8, 8), (8, 2), (6, 2), (6, 8), (4, 8), (4, 2), (2, 2),
+             (2, 8), (0, 8)],
+    "spiral": SPIRAL,
+    "spiral clockwise": SPIRAL[::-1],
+    "box with a point mid-edge": [(0, 0), (2, 0), (4, 0), (4, 4), (0, 4)],
+    "box with repeated points": [(0, 0), (4, 0), (4, 0), (4, 4), (0, 4), (0, 0)],
+}
+
+
+# read legal outlines of either turn
+@pytest.mark.parametrize("name", LEGAL_OUTLINES)
+def test_legal_outline_reads(tmp_path, name):
+    points = LEGAL_OUTLINES[name]
+    area = signed_area(points)
+    print(f"{name}: signed area {area} lambda^2")
+    drawn = source.read(polygon_source(tmp_path, name, points))
+    assert drawn.shapes["Metal1"] == [[(x * 100, y * 100) for x, y in points]]
+
+    # check that KLayout merges it into one polygon without holes
+    region = db.Region(db.Polygon([db.Point(x, y) for x, y in points])).merged()
+    assert region.count() == 1 and region[0].holes() == 0
+    assert region.area() == abs(area)
+
+
+BAD_OUTLINES = {
+    "spike": ([(0, 0), (6, 0), (4, 0), (4, 4), (0, 4)], "touches itself at (6, 0)"),
+    "slit to a hole": ([(0, 0), (10, 0), (10, 10), (0, 10), (0, 5), (3, 5), (3, 7), (7, 7), (7, 3), (3, 3), (3, 5), (0, 5)],
+                       "touches itself at (0, 5)"),
+    "stem along a bar": ([(6, 4), (2, 4), (2, 8), (8, 8), (8, 4), (4, 4), (4, 0), (6, 0)], "touches itself at (4, 4)"),
+    "spiral touching": ([(0, 0), (12, 0), (12, 12), (0, 12), (0, 4), (8, 4), (8, 10), (6, 10), (6, 6), (2, 6), (2, 10), (10, 10),
+                         (10, 2), (0, 2)], "touches itself at (8, 10)"),
+    "crossing with repeated points": ([(0, 0), (4, 0), (4, 0), (4, 6), (2, 6), (2, 2), (6, 2), (6, 4), (0, 4)],
+                                      "crosses itself at (4, 2)"),
+}
+
+
+# refuse spikes, collinear overlaps and touching vertices
+@pytest.mark.parametrize("name", BAD_OUTLINES)
+def test_bad_outline_fails(tmp_path, name):
+    points, where = BAD_OUTLINES[name]
+    path = polygon_source(tmp_path, name, points)
+    print(f"{name}: expecting '{where}'")
+    with pytest.raises(RetargetError) as caught:
+        source.read(path)
+    assert str(caught.value) == f"{path}, line 4: polygon outline {where} lambda"
+
+
 # read KLayout's own CIF
 def test_klayout_cif_reads(tmp_path):
     layout = db.Layout()

@@ -1,0 +1,1 @@
+cell = "sable8t_three_straps_crossing"
