@@ -625,3 +625,115 @@ bfee25b, the commit before this work.
      - ``test_kit_wide_rules`` in ``tests/test_states.py`` on every built
        case; ``tests/test_kitdrc.py`` at the limits of width and run on
        both layers
+
+
+Messages that point into the source, and cases from a mutation draw
+===================================================================
+
+A user who draws a new source learns what is wrong from ``retarget``'s
+messages alone. SM-1 and SM-2 are messages that could not be acted on without
+reading the compactor's code, seen with main at bfee25b. MD-1 to MD-6 come from
+a mutation draw on the same commit (seed 20261220): sixteen one-line mutants
+of ``retarget/`` and ``char/``, of which five passed every stage. Each survivor
+changed behaviour on an input that no test held. The issue gave the severities
+of SM-1 and SM-2. Those of MD-1 to MD-6 are set here by what a user would meet.
+Each case has its own input in ``tests/cases/`` or in the test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - SM-1
+     - A positive cycle named its edges by internal polygon numbers, such as
+       ``Metal15.left2``, which a user cannot find in the source.
+     - medium
+     - Each edge is named by layer, side and its position in the source in
+       lambda, for example ``Activ top edge at y 30, x 4 to 20``. The
+       position is kept from the merged source, so a cycle found after
+       edges have moved still points into the CIF. The final-layout check
+       and the off-grid and unreached-node messages use the same names. The
+       README shows the message of ``positive_cycle.toml``.
+     - ``test_positive_cycle_edges_lie_in_source`` in ``tests/test_cli.py``
+       reads every edge named in the message and probes the merged source
+       layer 2 nm each side of it, three times along its span;
+       ``test_positive_cycle_exit`` holds one whole line
+   * - SM-2
+     - A CIF polygon whose outline crosses itself (a Z strap drawn as one
+       outline) was merged into two arms that meet only at a corner, and
+       the netlist check then reported an unlabelled net that joins
+       nothing.
+     - medium
+     - The source reader refuses an outline that crosses or touches
+       itself, with exit status 1, naming the file, the CIF line of the
+       polygon and the point in lambda. A vertex on another edge or
+       vertex, collinear edges that overlap and an edge that folds back on
+       the one before count as touching. Repeated points are dropped first.
+     - ``cif_outline_crossing.cif`` (crosses at (16, 14), and its polygon
+       spans two lines), ``cif_outline_corner.cif`` (touches at (16, 14))
+       and ``cif_outline_legal.cif`` (the same Z drawn legally) in
+       ``tests/test_source.py``, with five more bad and eight legal outlines
+       there; ``three_straps_crossing.toml`` exits 1 in
+       ``tests/test_cli.py``
+   * - MD-1
+     - ``name_devices`` with its gate count test weakened from ``!= 1`` to
+       ``> 1`` survived. A settings entry on no gate then crashed with an
+       IndexError. The command does not reach this path with the present
+       source checks, because ``layout.build`` refuses such an entry first
+       ("is not inside one gate").
+     - low
+     - No product change. The message is held by a test.
+     - ``test_entry_on_no_gate_fails`` in ``tests/test_netlist.py`` moves
+       MN1 of the buffer onto its drain and expects "transistor MN1 of the
+       settings lies on no source gate"
+   * - MD-2
+     - The wire-length stage's upper bound for a node with no path to T,
+       with ``max`` changed to ``min``, survived, because no cell has such a
+       node. The stage then reported MODEL_INVALID on a feasible graph.
+     - low
+     - No product change.
+     - ``test_node_without_path_to_sink`` in ``tests/test_wirelength.py``:
+       S->a 10, a->T 0, T->a -20, S->T 100, T->S -100 and S->e 10 place a
+       at 80 and e at 10
+   * - MD-3
+     - The final area check with ``<`` changed to ``<=`` survived, because
+       no polygon ends exactly at its area rule.
+     - low
+     - No product change.
+     - ``test_final_area_check_at_the_rule`` in ``tests/test_width.py``: a
+       Metal1 box of 300 by 300 nm (exactly M1.d) passes, and one of 300 by
+       295 nm fails
+   * - MD-4
+     - The notch probe for spans that only touch, with ``>=`` changed to
+       ``>``, survived. Layouts did not change, but the probe left the line
+       where the spans touch, two width arcs of inv_1 were dropped, and the
+       reports of six cells changed.
+     - low
+     - No product change.
+     - ``test_probe_of_touching_spans`` in ``tests/test_spacing.py`` with
+       the far box above and below the near one; ``test_inv_1_report_counts``
+       in ``tests/test_arc_counts.py`` holds the arc counts of every pass of
+       inv_1
+   * - MD-5
+     - Halving the enable deck's release time survived, and einvn_1's
+       Liberty moved by up to 2.3 % in one entry. No test fixed when the
+       output pull is let go before the enable edge.
+     - medium
+     - The characterisation guide now gives both times: the pull is held at
+       1 S until 40 ps before the enable edge and is off 20 ps before it.
+     - ``test_deck_enable_release_times`` in ``tests/test_char.py`` reads
+       both times from ``doc/characterisation.md`` and from the deck's pull
+       source, for both output edges
+   * - MD-6
+     - ``make pytest`` on a clean build failed (1 failed, 3 errors) until
+       the Liberty was built, because the target did not depend on what its
+       tests read.
+     - medium
+     - ``pytest`` depends on ``build/lib.stamp``, which brings in the cells
+       and their extraction.
+     - ``test_pytest_needs_the_build`` in ``tests/test_make.py`` reads the
+       prerequisites from make's database
