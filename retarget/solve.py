@@ -23,7 +23,7 @@ def longest_path(graph):
         raise PositiveCycle(graph, _cycle(through, changed_node, len(graph)))
     missing = [graph.where(node) for node, value in enumerate(position) if value is None]
     if missing:
-        raise RetargetError(f"{graph.axis} graph: no path from S to {', '.join(missing[:5])}")
+        raise RetargetError(f"{graph.axis} graph: no path from S to {'; '.join(missing[:5])}")
     return position
 
 
