@@ -10,7 +10,7 @@ CORNERS := typ_1p20V_25C slow_1p08V_125C
 LIBS := $(foreach corner,$(CORNERS),build/lib/sable8t_$(corner).lib)
 JOBS ?= $(shell nproc)
 
-.PHONY: all cells extract lib views compare pytest signoff test clean
+.PHONY: all cells extract lib block views compare pytest signoff test clean
 
 all: lib
 
@@ -36,6 +36,11 @@ build/lib.stamp: build/extracted.stamp $(wildcard char/*.py) char/cells.toml sig
 	rm -rf build/verilog
 	$(VENV_PYTHON) -m char.verilog build/lib/sable8t_typ_1p20V_25C.lib --out build/verilog
 	touch $@
+
+# Route the block that uses every row cell
+block: build/block/6_final.odb
+
+include mk/block.mk
 
 # Copy freshly built views over the committed ones
 views: lib

@@ -1,6 +1,11 @@
 # sable8t routing tracks
+#
+# Metal1 runs on the row's eight tracks, y = 0.42 k; Metal2 runs on the site
+# centres, x = 0.24 + 0.48 k, where each cell pin holds its Via1 landing.
+# The core's lower left corner sits on a multiple of 0.48 x 3.36 um, so these
+# die-relative offsets are also the cells' own.
 
-# put Metal1 on y = 0.42 k and Metal2 on the site centres
+# put Metal1 and Metal2 on the row's grid
 make_tracks Metal1 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
 make_tracks Metal2 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
 

@@ -1,0 +1,31 @@
+# sable8t block: ORFS design configuration
+#
+# The Makefile's block target runs the flow with PLATFORM_DIR on the platform
+# copy in build/platform/sable8t and BLOCK_DIR on this folder.
+
+export DESIGN_NAME = sable8t_block
+export PLATFORM = sable8t
+
+# The netlist is the synthesis result: the flow's Yosys would refuse the bus (DR-1)
+export SYNTH_NETLIST_FILES = $(BLOCK_DIR)/sable8t_block.v
+export SDC_FILE = $(BLOCK_DIR)/constraint.sdc
+
+# Core: 73 sites by 10 rows, its corner on a multiple of the site; room for the ring
+export DIE_AREA = 0 0 71.52 67.20
+export CORE_AREA = 18.24 16.80 53.28 50.40
+export PLACE_DENSITY = 0.60
+
+# Keep the bus and its drivers from repair and buffering
+export PRE_FLOORPLAN_TCL = $(BLOCK_DIR)/keep.tcl
+export POST_PDN_TCL = $(BLOCK_DIR)/keep_drivers.tcl
+
+# The library has no buffer yet: check that nothing needs repair instead
+export PRE_RESIZE_TCL = $(BLOCK_DIR)/no_buffer.tcl
+export PRE_CTS_TCL = $(BLOCK_DIR)/no_clock_tree.tcl
+
+# Nothing to time against a register: no clock tree, no timing repair
+export GPL_TIMING_DRIVEN = 0
+export SKIP_CTS_REPAIR_TIMING = 1
+export SKIP_INCREMENTAL_REPAIR = 1
+export SKIP_LAST_GASP = 1
+export REMOVE_ABC_BUFFERS = 1
