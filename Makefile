@@ -56,15 +56,16 @@ compare: $(VENV_DIR)/.stamp
 pytest: build/lib.stamp $(VENV_DIR)/.stamp
 	$(VENV_PYTHON) -m pytest -q
 
-signoff: lib
+signoff: lib block
 	$(SIGNOFF)
 
 test: venv
 	scripts/stage cells $(MAKE) --no-print-directory cells
 	scripts/stage extract $(MAKE) --no-print-directory extract
 	scripts/stage char $(MAKE) --no-print-directory lib
+	scripts/stage block $(MAKE) --no-print-directory block
 	scripts/stage pytest $(MAKE) --no-print-directory pytest
 	scripts/stage signoff $(MAKE) --no-print-directory signoff
 
 clean:
-	rm -rf build/gds build/lef build/report build/cells.stamp build/signoff build/extracted build/extracted.stamp build/char build/lib build/lib.stamp build/verilog
+	rm -rf build/gds build/lef build/report build/cells.stamp build/signoff build/extracted build/extracted.stamp build/char build/lib build/lib.stamp build/verilog build/platform build/platform.stamp build/block

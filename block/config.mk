@@ -1,7 +1,4 @@
-# sable8t block: ORFS design configuration
-#
-# The Makefile's block target runs the flow with PLATFORM_DIR on the platform
-# copy in build/platform/sable8t and BLOCK_DIR on this folder.
+# sable8t block ORFS configuration
 
 export DESIGN_NAME = sable8t_block
 export PLATFORM = sable8t

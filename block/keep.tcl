@@ -1,9 +1,6 @@
-# sable8t block: keep the shared bus as drawn
-#
-# Repair and buffering must not split the tri-state bus. The flow runs this
-# before the floorplan's repair.
+# sable8t block bus nets
 
-# mark the bus nets
+# keep the bus nets from repair and buffering
 foreach net [get_nets bus*] {
   set_dont_touch $net
 }

@@ -1,9 +1,8 @@
-# sable8t block: keep the bus drivers as drawn
-#
-# The flow runs this after the power grid, since an instance marked do not
-# touch is left out of global_connect and would lose its rails.
+# sable8t block bus drivers
 
-# mark every driver on the bus
+# keep every bus driver as drawn
+# This runs after the power grid, because an instance marked do not touch is
+# left out of global_connect and would lose its rails.
 foreach inst [get_cells bus_*] {
   set_dont_touch $inst
 }

@@ -1,16 +1,8 @@
-"""sable8t block netlist generator.
-
-Writes block/sable8t_block.v, a structural netlist of library cells: an 8-bit
-right rotator of three mux2_1 stages, three einvn_1 drivers on each bit of a
-shared tri-state bus (rotated data, data as given, and a constant from tie
-cells), one-hot active-low enables from primary inputs, and inv_1 pairs as
-select buffers and single inv_1 as output drivers.
-
-    python block/make_netlist.py [--out block/sable8t_block.v]
-"""
+"""sable8t block netlist generator."""
 
 import argparse
 import pathlib
+import re
 
 WIDTH = 8
 STAGES = 3
@@ -75,8 +67,21 @@ def netlist():
     return "\n".join(lines)
 
 
+def cells_used(text):
+    """The library cells that a netlist instantiates."""
+    cells = set()
+    for line in text.splitlines():
+        if not line.strip().startswith("sable8t_"):
+            continue
+        found = re.fullmatch(r"\s*(sable8t_\w+) (\w+) \((\.\w+\([^()]*\)(, )?)+\);", line)
+        if not found:
+            raise ValueError(f"not an instance of a library cell: {line.strip()}")
+        cells.add(found[1])
+    return cells
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="Write the block's structural netlist of library cells.")
     parser.add_argument("--out", type=pathlib.Path, default=pathlib.Path(__file__).parent / "sable8t_block.v")
     args = parser.parse_args(argv)
     args.out.write_text(netlist())

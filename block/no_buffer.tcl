@@ -1,12 +1,10 @@
-# sable8t block: check instead of repair
-#
-# repair_design needs a buffer cell, and the library has none until buf_2 is
-# drawn. The flow runs this before its resize step: it replaces the repair
-# with a check that nothing needs repairing, and stops the flow otherwise.
+# sable8t block design check
 
-# check slew and capacitance against Liberty's limits instead of repairing them.
-# The SDC sets no fanout limit, and this OpenROAD crashes when it counts fanout
-# violations with none set.
+# check slew and capacitance instead of repairing them
+# repair_design needs a buffer cell, and the library has none until buf_2 is
+# drawn, so the flow stops here when anything would need repair. Fanout is not
+# counted: the SDC sets no fanout limit, and this OpenROAD crashes when it counts
+# fanout violations with none set.
 proc repair_design_helper { } {
   set slew [sta::max_slew_violation_count]
   set cap [sta::max_capacitance_violation_count]

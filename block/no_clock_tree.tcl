@@ -1,11 +1,8 @@
-# sable8t block: no clock tree
-#
-# The block is combinational and its SDC clock is virtual, so there is no clock
-# net to build a tree on, and the library has no buffer to build it with. The
-# flow runs this before its CTS step: it replaces clock_tree_synthesis with a
-# check that no clock has a source, and stops the flow otherwise.
+# sable8t block clock check
 
 # check that every clock is virtual instead of building a tree
+# The block is combinational, so there is no clock net to build a tree on, and
+# the library has no buffer to build it with.
 proc clock_tree_synthesis { args } {
   foreach clock [all_clocks] {
     if { [llength [get_property $clock sources]] > 0 } {

@@ -1,12 +1,9 @@
-# sable8t ORFS platform: the kit's ihp-sg13g2 technology with the sable8t cells
-#
-# scripts/make_platform copies this file into build/platform/sable8t/, beside the
-# technology files it takes from $FLOW_HOME/platforms/ihp-sg13g2 and the library's
-# own views from build/. No kit cell view is copied, so no kit cell can be placed.
+# sable8t ORFS platform
 
 export PROCESS = ihp-sg13g2
 
-# Tech and library views
+# Technology and library views, copied beside this file by scripts/make_platform.py.
+# No kit cell view is copied, so no kit cell can be placed.
 export TECH_LEF = $(PLATFORM_DIR)/lef/sable8t_tech.lef
 export SC_LEF = $(PLATFORM_DIR)/lef/sable8t.lef
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sable8t_slow_1p08V_125C.lib

@@ -1,11 +1,9 @@
 # sable8t routing tracks
-#
-# Metal1 runs on the row's eight tracks, y = 0.42 k; Metal2 runs on the site
-# centres, x = 0.24 + 0.48 k, where each cell pin holds its Via1 landing.
-# The core's lower left corner sits on a multiple of 0.48 x 3.36 um, so these
-# die-relative offsets are also the cells' own.
 
 # put Metal1 and Metal2 on the row's grid
+# Each cell pin holds its Via1 landing where a Metal1 track (y = 0.42 k) crosses
+# a site centre (x = 0.24 + 0.48 k). The offsets count from the die corner, so
+# the core's corner must sit on a multiple of the site.
 make_tracks Metal1 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
 make_tracks Metal2 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
 

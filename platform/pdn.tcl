@@ -1,7 +1,4 @@
 # sable8t power grid
-#
-# Metal1 followpins of the rows' 0.44 um rails, tied to a TopMetal1 and TopMetal2
-# ring and straps as in the kit platform's grid.
 
 # connect the cells' rails
 add_global_connection -net {VDD} -pin_pattern {^VDD$} -power
@@ -9,7 +6,7 @@ add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
 global_connect
 set_voltage_domain -name {CORE} -power {VDD} -ground {VSS}
 
-# draw the ring, followpins and straps
+# draw the ring, the followpins of the 0.44 um rails and the straps
 define_pdn_grid -name {grid} -voltage_domains {CORE} -pins {TopMetal1 TopMetal2}
 add_pdn_ring -grid {grid} -layers {TopMetal1 TopMetal2} -widths {5.0} -spacings {2.0} \
   -core_offsets {4.5} -connect_to_pads

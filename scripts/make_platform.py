@@ -1,12 +1,4 @@
-"""sable8t ORFS platform builder.
-
-Makes build/platform/sable8t/ from three sources: the technology files of the
-flow's ihp-sg13g2 platform (never its cell views), the overrides in platform/,
-and the library's own LEF, Liberty and GDS from build/. The technology LEF gets
-the sable8t SITE.
-
-    python scripts/make_platform.py --flow $FLOW_HOME --out build/platform/sable8t
-"""
+"""sable8t ORFS platform builder."""
 
 import argparse
 import pathlib
@@ -16,7 +8,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-# Technology files taken from the flow's platform, as (source, copy)
+# Technology files taken from the flow's platform, never its cell views
 TECHNOLOGY = [
     ("setRC.tcl", "setRC.tcl"),
     ("fastroute.tcl", "fastroute.tcl"),
@@ -127,7 +119,7 @@ def build(flow, out, lef, lib, gds):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="Copy the flow's ihp-sg13g2 technology, the overrides in platform/ and the library's views into one ORFS platform.")
     parser.add_argument("--flow", type=pathlib.Path, required=True, help="ORFS flow folder ($FLOW_HOME)")
     parser.add_argument("--out", type=pathlib.Path, required=True)
     parser.add_argument("--lef", type=pathlib.Path, default=ROOT / "build" / "lef")
