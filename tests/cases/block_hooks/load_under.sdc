@@ -1,0 +1,4 @@
+# sable8t hook case: a load just under inv_1's 0.3 pF limit
+
+create_clock -name vclk -period 2.0
+set_load 0.29 [get_ports y]
