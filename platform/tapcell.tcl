@@ -4,7 +4,8 @@
 cut_rows
 
 # place the taps
-# LU.a and LU.b allow 20 um from any N+ or P+ Activ to its well tie. Taps 20 um
-# apart, staggered by half that in the next row, keep every device within 10 um
-# of a tap in its own row.
-tapcell -distance 20 -tapcell_master sable8t_tap
+# tapcell fills every other row, with taps twice the distance apart and staggered
+# by the distance. Each NWell is shared by two rows, one of which holds taps, so
+# no device lies farther than about hypot(15, 3.36) = 15.4 um from a tie, inside
+# the 20 um of LU.a and LU.b.
+tapcell -distance 15 -tapcell_master sable8t_tap

@@ -1,6 +1,7 @@
 """Routed block and platform tests."""
 
 import importlib.util
+import math
 import os
 import re
 import tomllib
@@ -101,9 +102,10 @@ def test_tap_distance_keeps_latchup_rules(tech):
     row = row_module.read(ROOT / "rows/sable8t.toml")
     distance = float(re.search(r"-distance (\S+)", (ROOT / "platform/tapcell.tcl").read_text())[1])
     limits = {name: tech.length(name) for name in ("LU.a", "LU.b")}
-    print("tap distance", distance, "um; limits", limits, "nm")
+    farthest = math.hypot(distance * 1000, row.height)
+    print(f"tap distance {distance} um, farthest device {farthest:.0f} nm; limits {limits} nm")
     assert row.tap["cell"] == make_variables(ROOT / "platform/config.mk")["TAP_CELL_NAME"]
-    assert distance * 1000 / 2 <= min(limits.values())
+    assert farthest <= min(limits.values())
 
 
 # build the platform copy
