@@ -32,8 +32,10 @@ Findings of the design review
      - The block is a structural netlist of library cells, given to ORFS
        through ``SYNTH_NETLIST_FILES``. Its enables come from primary inputs
        and the bus net is kept from repair.
-     - the ORFS run in CI and sign-off's ``routed`` check
-     - later. The block is not built.
+     - the ``block`` stage of CI (``make block``) and sign-off's ``routed``
+       check; ``test_block_uses_every_locked_cell`` in
+       ``tests/test_block.py``
+     - done
    * - DR-2
      - The rule reader stops at ``Act.d`` (0.122 um2, off any length grid),
        and float division makes on-grid values fail.
@@ -137,9 +139,10 @@ Findings of the design review
        user constraint.
      - a unit test of the landing arcs in ``tests/test_user.py``, and
        ``tests/test_cells.py``, which checks in every built cell that each
-       landing box sits on its crossing inside the pin's Metal1. Routing every
-       pin in the block is later work.
-     - done. The routed block is later work.
+       landing box sits on its crossing inside the pin's Metal1. In the
+       routed block, ORFS's pin access finds an access point for all 204
+       cell pins, and sign-off's ``routed`` check passes LVS.
+     - done
    * - DR-11
      - A pin on Metal1 track k = 1 or k = 7 lies too close to the 0.44 um
        rail for ``M1.b`` and ``M1.e``. Only 5 of the 8 tracks can hold a pin.
@@ -737,3 +740,66 @@ Each case has its own input in ``tests/cases/`` or in the test.
        and their extraction.
      - ``test_pytest_needs_the_build`` in ``tests/test_make.py`` reads the
        prerequisites from make's database
+
+Cases from the first routed block
+=================================
+
+Running ORFS on the block with the library's own platform showed the cases
+below. Each was seen in a run of ``make block``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - RB-1
+     - Timing-driven placement, ``repair_design`` and clock tree synthesis
+       stop with "no buffers found" (``RSZ-0022``, ``RSZ-0110``), because the
+       library has no buffer cell until ``buf_2``.
+     - high
+     - Timing-driven placement and the repair after global routing are off.
+       Hooks replace ``repair_design`` with a count of slew and capacitance
+       violations that stops the flow on any, and clock tree synthesis with a
+       check that every clock is virtual.
+     - ``tests/test_block_hooks.py`` runs both hooks in OpenROAD, just under
+       and just past each Liberty limit and with clocks in both orders
+   * - RB-2
+     - Bus drivers marked do not touch before the power grid are left out of
+       ``global_connect`` (``ODB-0383``), so their rails would float.
+     - high
+     - The bus nets are marked before the floorplan, the drivers only after
+       the power grid.
+     - sign-off's ``routed`` check, whose LVS compares every transistor's
+       body and source with the database's nets
+   * - RB-3
+     - A core corner at y = 17.64 um, a multiple of the Metal1 pitch, was
+       moved to 20.16 um (``IFP-0028``) and one row was lost.
+     - low
+     - The core corner is a multiple of the site, 0.48 by 3.36 um.
+     - ``test_site_and_core_follow_the_row`` in ``tests/test_block.py``
+   * - RB-4
+     - ``tapcell -distance 20`` fills only every other row, with taps 40 um
+       apart, so a device could lie 20 um and a row away from a tie, past
+       ``LU.a``. The block's first layout happened to pass.
+     - medium
+     - ``tapcell -distance 15``, which keeps every device within about
+       15.4 um of a tie.
+     - ``test_tap_distance_keeps_latchup_rules`` in ``tests/test_block.py``
+   * - RB-5
+     - The flow finds the KLayout layer map only under its own
+       ``platforms/`` folder, so the GDS merge of a platform elsewhere stops
+       on a missing ``sg13g2.map``.
+     - medium
+     - The platform copy names the copied layer map by its absolute path.
+     - ``test_platform_layer_map_is_the_copy`` in ``tests/test_block.py``
+   * - RB-6
+     - OpenROAD 26Q2 crashes (signal 11 in ``CheckFanouts``) when a script
+       counts fanout violations and no fanout limit is set.
+     - low
+     - The design check counts slew and capacitance only. The SDC sets no
+       fanout limit.
+     - none. The crash is in OpenROAD.

@@ -18,6 +18,8 @@ The library holds the central cells of the first use case. Each passes sign-off'
 
 Every cell also has the VDD and VSS rails. The cells are tapless, so a row needs a `sable8t_tap` within the kit's latch-up distance.
 
+Every row cell is placed and routed by ORFS in a block, an 8-bit rotator that drives a shared tri-state bus, whose GDS passes the kit's DRC and LVS in sign-off's `routed` check. `doc/block.md` describes the block, its own ORFS platform and its figures.
+
 Liberty files for the typical (tt, 1.20 V, 25 C) and slow (ss, 1.08 V, 125 C) corners are in `lib/`, from the project's own ngspice runs on the extracted cells, and the Verilog models in `verilog/` take their delays from the typical one. `doc/characterisation.md` defines each figure, and `doc/compare.md` sets every cell against the kit's nearest one.
 
 ## Set-up and build
@@ -28,7 +30,7 @@ You need a machine with the tools below. Then build every cell with
 make
 ```
 
-The first run creates a Python 3.12 environment in `.venv` with uv and installs the pinned packages of `pyproject.toml`. The build writes GDS to `build/gds/`, LEF to `build/lef/` and a compaction report per cell to `build/report/`, then extracts the cells with `signoff extract` and characterises them into `build/lib/` and `build/verilog/`. It never writes into the committed views. Run `make views` to copy a fresh build over `lef/`, `lib/` and `verilog/` when you mean to change them. Use `make cells` to build only the layouts.
+The first run creates a Python 3.12 environment in `.venv` with uv and installs the pinned packages of `pyproject.toml`. The build writes GDS to `build/gds/`, LEF to `build/lef/` and a compaction report per cell to `build/report/`, then extracts the cells with `signoff extract` and characterises them into `build/lib/` and `build/verilog/`. It never writes into the committed views. Run `make views` to copy a fresh build over `lef/`, `lib/` and `verilog/` when you mean to change them. Use `make cells` to build only the layouts, and `make block` to place and route the block in `build/block/`.
 
 To retarget one cell by itself:
 
@@ -58,7 +60,7 @@ Each line is one constraint: the second edge must lie at least the given distanc
 make test
 ```
 
-This builds the cells, extracts and characterises them, runs pytest and then `signoff run signoff/sable8t.toml`, printing the time of each stage. `.ci/run` installs the Debian packages it needs and calls the same command.
+This builds the cells, extracts and characterises them, routes the block, runs pytest and then `signoff run signoff/sable8t.toml`, printing the time of each stage. `.ci/run` installs the Debian packages it needs and calls the same command.
 
 The run also plants five faults in copies of the project, from the deliberate test bugs in `tests/faults/`.
 
@@ -79,6 +81,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means the library is signe
 | `signoff` | the project's sign-off: the kit's DRC, LVS, extraction, abutment, LEF and Liberty checks |
 | IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | rule values, layer numbers, models, DRC deck |
 | KLayout, Magic, Netgen | run by `signoff` |
+| OpenROAD flow scripts in `$FLOW_HOME` (default `/opt/orfs/flow`), OpenROAD, Yosys | the routed block |
 | ngspice | characterisation, and `signoff` |
 | Icarus Verilog | the tests of the generated Verilog models |
 | Python 3.12 (pyenv), uv | the package environment; `mk/env.mk` installs uv |
@@ -95,7 +98,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means the library is signe
 | `source/` | source cells (`CELL.cif`) and their settings (`CELL.toml`) |
 | `cells/` | schematics, written from the circuit |
 | `verilog/`, `lef/`, `lib/` | committed views |
-| `platform/` | the row's SITE and track file |
+| `platform/` | the row's SITE and the project's overrides of the ORFS ihp-sg13g2 platform |
+| `block/` | the routed block: netlist generator, ORFS configuration, constraints and flow hooks |
 | `signoff/` | the locked limits, the configuration and `pending` |
 | `tests/` | pytest, with inputs in `tests/cases/` |
 | `doc/` | user guides and the design review table |
