@@ -1,7 +1,7 @@
 # Routed block: ORFS on the library's own platform
 
 FLOW_HOME ?= /opt/orfs/flow
-BLOCK_WORK := $(CURDIR)/build/block/work
+BLOCK_WORK := $(CURDIR)/build/block/orfs
 BLOCK_RESULTS := $(BLOCK_WORK)/results/sable8t/sable8t_block/base
 BLOCK_CORES ?= $(JOBS)
 
@@ -11,7 +11,7 @@ build/platform.stamp: build/cells.stamp build/lib.stamp $(wildcard platform/*) s
 	touch $@
 
 # Place and route the block, then keep its database and GDS
-build/block/6_final.odb: build/platform.stamp $(wildcard block/*)
+build/block/6_final.odb: build/platform.stamp $(wildcard block/*.v block/*.mk block/*.sdc block/*.tcl)
 	rm -rf $(BLOCK_WORK) build/block/6_final.odb build/block/6_final.gds
 	mkdir -p $(BLOCK_WORK)
 	$(MAKE) --no-print-directory -C $(BLOCK_WORK) -f $(FLOW_HOME)/Makefile \

@@ -72,7 +72,7 @@ The run also plants five faults in copies of the project, from the deliberate te
 | `mux2_1_swap_source` | A0 and A1 of mux2_1 swapped in its source and settings | `make cells`, by the compactor's source check |
 | `mux2_1_swap_lvs`, `mux2_1_swap_logic` | A0 and A1 label texts swapped in the built GDS of mux2_1 | `lvs`, `logic` |
 
-Only a last line of `SIGNOFF PASS` from `signoff run` means the library is signed off. While items of the mission are not built yet, the run ends `SIGNOFF OPEN`, and every open item stands with its reason in `signoff/pending`, which CI prints.
+Only a last line of `SIGNOFF PASS` from `signoff run` means the library is signed off. A failing check whose item stands in `signoff/pending` makes the run end `SIGNOFF OPEN` instead. The cells, figures and faults of the mission that are not built yet also stand there as rows of the project's own, which `signoff run` does not judge, so a run can end `SIGNOFF PASS` while they are open. CI prints the list, and no release is cut while it holds a row.
 
 ## Tools
 
