@@ -18,8 +18,7 @@ export TAP_CELL_NAME = sable8t_tap
 export FILL_CELLS = sable8t_fill_1
 export DONT_USE_CELLS =
 
-# The library has no buffer yet, so the flow adds none: the block is kept as drawn
-export MIN_BUF_CELL_AND_PORTS = sable8t_inv_1 A Y
+# The library has no buffer yet, so the flow may add none
 export DONT_BUFFER_PORTS = 1
 export MATCH_CELL_FOOTPRINT = 1
 

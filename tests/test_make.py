@@ -20,3 +20,13 @@ def prerequisites(target):
 def test_pytest_needs_the_build():
     print("pytest prerequisites:", prerequisites("pytest"))
     assert "build/lib.stamp" in prerequisites("pytest")
+
+
+# route the block before sign-off judges it
+def test_signoff_needs_the_block():
+    print("signoff prerequisites:", prerequisites("signoff"))
+    assert "block" in prerequisites("signoff")
+    print("block prerequisites:", prerequisites("build/block/6_final.odb"))
+    assert "build/platform.stamp" in prerequisites("build/block/6_final.odb")
+    assert "block/sable8t_block.v" in prerequisites("build/block/6_final.odb")
+    assert "build/lib.stamp" in prerequisites("build/platform.stamp")
