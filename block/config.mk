@@ -10,7 +10,6 @@ export SDC_FILE = $(BLOCK_DIR)/constraint.sdc
 # Core: 73 sites by 10 rows, its corner on a multiple of the site; room for the ring
 export DIE_AREA = 0 0 71.52 67.20
 export CORE_AREA = 18.24 16.80 53.28 50.40
-export PLACE_DENSITY = 0.60
 
 # Keep the bus and its drivers from repair and buffering
 export PRE_FLOORPLAN_TCL = $(BLOCK_DIR)/keep.tcl
@@ -24,5 +23,4 @@ export PRE_CTS_TCL = $(BLOCK_DIR)/no_clock_tree.tcl
 export GPL_TIMING_DRIVEN = 0
 export SKIP_CTS_REPAIR_TIMING = 1
 export SKIP_INCREMENTAL_REPAIR = 1
-export SKIP_LAST_GASP = 1
 export REMOVE_ABC_BUFFERS = 1

@@ -9,15 +9,8 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 # Technology files taken from the flow's platform, never its cell views
-TECHNOLOGY = [
-    ("setRC.tcl", "setRC.tcl"),
-    ("fastroute.tcl", "fastroute.tcl"),
-    ("rcx_patterns.rules", "rcx_patterns.rules"),
-    ("sg13g2.map", "sg13g2.map"),
-    ("sg13g2.lyp", "sg13g2.lyp"),
-    ("fill.json", "fill.json"),
-    ("drc/sg13g2_minimal.lydrc", "drc/sg13g2_minimal.lydrc"),
-]
+TECHNOLOGY = ["setRC.tcl", "fastroute.tcl", "rcx_patterns.rules", "sg13g2.map", "sg13g2.lyp", "fill.json",
+              "drc/sg13g2_minimal.lydrc"]
 
 # The project's own platform files
 OWN = ["config.mk", "make_tracks.tcl", "pdn.tcl", "tapcell.tcl"]
@@ -31,9 +24,10 @@ class PlatformError(Exception):
 
 def lef_body(text, path):
     """The statements of a LEF file between its header and END LIBRARY."""
-    if not re.search(r"^END LIBRARY\s*$", text, re.M):
+    end = re.search(r"^END LIBRARY\s*$", text, re.M)
+    if not end:
         raise PlatformError(f"{path}: no END LIBRARY")
-    text = text[:re.search(r"^END LIBRARY\s*$", text, re.M).start()]
+    text = text[:end.start()]
     lines = [line for line in text.splitlines()
              if not re.match(r"\s*(VERSION|BUSBITCHARS|DIVIDERCHAR|NAMESCASESENSITIVE)\b", line)]
     return "\n".join(lines).strip("\n") + "\n"
@@ -95,10 +89,10 @@ def build(flow, out, lef, lib, gds):
         (out / folder).mkdir(parents=True)
 
     # copy the technology
-    for source, copy in TECHNOLOGY:
-        if not (kit / source).is_file():
-            raise PlatformError(f"{kit / source}: missing from the flow's platform")
-        shutil.copyfile(kit / source, out / copy)
+    for name in TECHNOLOGY:
+        if not (kit / name).is_file():
+            raise PlatformError(f"{kit / name}: missing from the flow's platform")
+        shutil.copyfile(kit / name, out / name)
     # the flow finds the layer map only under its own platforms/, so name ours in full
     (out / "sg13g2.lyt").write_text(layer_map((kit / "sg13g2.lyt").read_text(), out / "sg13g2.map"))
 
