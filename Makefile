@@ -31,7 +31,7 @@ build/extracted.stamp: build/cells.stamp signoff/sable8t.toml $(wildcard cells/*
 # Characterise every cell at both corners; Verilog takes its delays from the typical Liberty
 lib: build/lib.stamp
 
-build/lib.stamp: build/extracted.stamp $(wildcard char/*.py) char/cells.toml signoff/sable8t.limits.toml $(VENV_DIR)/.stamp
+build/lib.stamp: build/extracted.stamp $(wildcard char/*.py) char/cells.toml signoff/sable8t.toml signoff/sable8t.limits.toml $(VENV_DIR)/.stamp
 	$(VENV_PYTHON) -m char --jobs $(JOBS)
 	rm -rf build/verilog
 	$(VENV_PYTHON) -m char.verilog build/lib/sable8t_typ_1p20V_25C.lib --out build/verilog

@@ -31,6 +31,38 @@ def load_toml(path):
         raise CharError(f"{path}: {error}") from error
 
 
+def library_of(config, root=Path(".")):
+    """Cells and corners of a sign-off configuration and the files it includes.
+
+    An include is a path from the project's root, as sign-off reads it.
+    """
+    entries = load_toml(config)
+    cells, corners = [], []
+
+    # read included files first
+    includes = entries.get("include", [])
+    for include in [includes] if isinstance(includes, str) else includes:
+        inner_cells, inner_corners = library_of(Path(root) / include, root)
+        cells.extend(inner_cells)
+        corners.extend(inner_corners)
+
+    # add this file's cells and corners
+    cells.extend(entries.get("library", {}).get("cells", []))
+    for entry in entries.get("cell", []):
+        if "name" not in entry:
+            raise CharError(f"{config}: a [[cell]] has no name")
+        cells.append(entry["name"])
+    corners = corners + entries.get("corner", [])
+
+    # join the entries of one corner, as sign-off does
+    joined = {}
+    for entry in corners:
+        if "name" not in entry:
+            raise CharError(f"{config}: a [[corner]] has no name")
+        joined.setdefault(entry["name"], {}).update(entry)
+    return list(dict.fromkeys(cells)), list(joined.values())
+
+
 def area_of(lef, cell):
     """Width times height from the LEF abstract's SIZE."""
     try:
@@ -70,7 +102,7 @@ def ngspice_version():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m char", description=__doc__)
-    parser.add_argument("--limits", default="signoff/sable8t.limits.toml", help="corners and cells")
+    parser.add_argument("--config", default="signoff/sable8t.toml", help="sign-off configuration, for corners and cells")
     parser.add_argument("--extracted", default="build/extracted", help="folder of CELL.spice from signoff extract")
     parser.add_argument("--lef", default="build/lef", help="folder of CELL.lef")
     parser.add_argument("--out", default="build/lib", help="folder for the Liberty files")
@@ -88,19 +120,17 @@ def main(argv=None):
 
 
 def run(args):
-    limits = load_toml(args.limits)
+    names, corners = library_of(args.config)
     descriptions = load_toml(DESCRIPTIONS)
-    names = limits.get("library", {}).get("cells", [])
     if args.cells:
         unknown = set(args.cells) - set(names)
         if unknown:
-            raise CharError(f"not in {args.limits}: {', '.join(sorted(unknown))}")
+            raise CharError(f"not in {args.config}: {', '.join(sorted(unknown))}")
         names = [name for name in names if name in args.cells]
-    corners = limits.get("corner", [])
     if args.corners:
         corners = [entry for entry in corners if entry["name"] in args.corners]
     if not names or not corners:
-        raise CharError(f"{args.limits}: no cells or no corners")
+        raise CharError(f"{args.config}: no cells or no corners")
 
     out = Path(args.out)
     work = Path(args.work)

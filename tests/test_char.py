@@ -10,7 +10,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from char import deck, kit, liberty, ngspice
-from char.__main__ import main
+from char.__main__ import CharError, library_of, main
 from char.function import Function, FunctionError, arcs, states
 from char.measure import MeasureError, slowest
 
@@ -19,7 +19,7 @@ CASES = ROOT / "tests" / "cases"
 HEADER = CASES / "char_kit_header.lib"
 INVERTER = CASES / "char_inverter.spice"
 EINVN = CASES / "char_einvn.spice"
-LIMITS = ROOT / "signoff" / "sable8t.limits.toml"
+CONFIG = ROOT / "signoff" / "sable8t.toml"
 CORNER = "typ_1p20V_25C"
 
 
@@ -309,7 +309,7 @@ def test_command_failed_run_leaves_no_liberty(tmp_path, capsys):
     stale = out / f"sable8t_{CORNER}.lib"
     stale.write_text("stale\n")
     status = main([
-        "--limits", str(LIMITS), "--extracted", str(extracted), "--lef", str(lef.parent),
+        "--config", str(CONFIG), "--extracted", str(extracted), "--lef", str(lef.parent),
         "--out", str(out), "--work", str(tmp_path / "char"), "--jobs", "1",
         "--cells", "sable8t_inv_1", "--corners", CORNER,
     ])
@@ -650,3 +650,38 @@ def test_deck_enable_release_times(edge, state):
     assert start - held == pytest.approx(hold_ps)
     assert start - released == pytest.approx(release_ps)
     assert f"bp o 0 i=v(g)*(v(o)-({0 if edge == 'rise' else 1.2:g}))" in deck_text
+
+
+# read the library's cells from the configuration and its include
+def test_library_adds_configured_cells(tmp_path):
+    (tmp_path / "spec.toml").write_text(
+        'kind = "cells"\n[library]\ncells = ["c_b", "c_a"]\n'
+        '[[corner]]\nname = "typ"\nprocess = "tt"\nvdd = 1.2\ntemp = 25\n'
+    )
+    (tmp_path / "config.toml").write_text(
+        'include = "spec.toml"\n[[cell]]\nname = "c_a"\nports = "A VDD VSS"\n[[cell]]\nname = "c_new"\nports = "A VDD VSS"\n'
+    )
+    cells, corners = library_of(tmp_path / "config.toml", tmp_path)
+    print("cells:", cells)
+    assert cells == ["c_b", "c_a", "c_new"]
+    assert [corner["name"] for corner in corners] == ["typ"]
+
+
+def test_library_of_the_project_has_the_locked_cells_first():
+    cells, corners = library_of(ROOT / "signoff" / "sable8t.toml", ROOT)
+    locked = library_of(ROOT / "signoff" / "sable8t.limits.toml", ROOT)[0]
+    assert cells[: len(locked)] == locked
+    assert [corner["name"] for corner in corners] == ["typ_1p20V_25C", "slow_1p08V_125C"]
+    assert corners[1]["process"] == "ss" and corners[1]["lib"] == ["build/lib/sable8t_slow_1p08V_125C.lib"]
+
+
+@pytest.mark.parametrize("text, says", [
+    ('include = "absent.toml"\n', "absent.toml"),
+    ('[[cell]]\nports = "A"\n', "has no name"),
+    ('[[cell]\nname = "c"\n', "config.toml"),
+    ('[[corner]]\nprocess = "tt"\n', "corner\\]\\] has no name"),
+])
+def test_library_refuses_bad_configuration(tmp_path, text, says):
+    (tmp_path / "config.toml").write_text(text)
+    with pytest.raises(CharError, match=says):
+        library_of(tmp_path / "config.toml", tmp_path)
