@@ -90,6 +90,11 @@ def test_mux2_1_nine_sites(tech, row, rule_table):
     assert built.after["x"][0] == 4290
 
 
+# keep buf_2 in five sites, its area goal
+def test_buf_2_five_sites(tech, row, rule_table):
+    assert build(ROOT / "source" / "buf_2.toml", tech, row, rule_table).result.width == 2400
+
+
 def test_edges_on_grid(built):
     for polygon in built.cell.polygons:
         for edge in polygon.edges:
