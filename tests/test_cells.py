@@ -90,6 +90,13 @@ def test_mux2_1_nine_sites(tech, row, rule_table):
     assert built.after["x"][0] == 4290
 
 
+# keep inv_4 in six sites, the width of the kit's inv_4
+def test_inv_4_six_sites(tech, row, rule_table):
+    built = build(ROOT / "source" / "inv_4.toml", tech, row, rule_table)
+    assert built.result.width == 2880
+    assert built.after["x"][0] == 2550
+
+
 def test_edges_on_grid(built):
     for polygon in built.cell.polygons:
         for edge in polygon.edges:
