@@ -90,6 +90,13 @@ def test_mux2_1_nine_sites(tech, row, rule_table):
     assert built.after["x"][0] == 4290
 
 
+# keep inv_4 in six sites, the width of the kit's inv_4
+def test_inv_4_six_sites(tech, row, rule_table):
+    built = build(ROOT / "source" / "inv_4.toml", tech, row, rule_table)
+    assert built.result.width == 2880
+    assert built.after["x"][0] == 2550
+
+
 # keep buf_2 in five sites, its area goal
 def test_buf_2_five_sites(tech, row, rule_table):
     assert build(ROOT / "source" / "buf_2.toml", tech, row, rule_table).result.width == 2400
