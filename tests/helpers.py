@@ -4,6 +4,7 @@ from types import SimpleNamespace
 
 import klayout.db as db
 
+import kitdrc
 from retarget import compact, layout, settings as settings_module, source
 from retarget.graph import Graph
 
@@ -40,3 +41,25 @@ def prepared(path, tech, row, rule_table):
     settings = settings_module.read(path, row)
     cell = layout.build(source.read(settings.source, row.lambda_nm), settings, row, classes)
     return cell, compact.Context(rules, row, row.landing(tech), sheet=tech.sheet_mohm)
+
+
+def tapped(middle, tap, path):
+    """A row of the tap, the middle cell and the tap again, abutted and flattened.
+
+    The kit's deck reports each error in the cell that holds it, so a flat row keeps every
+    error in the top cell, where the report reader looks for it.
+    """
+    layout = db.Layout()
+    layout.dbu = kitdrc.DBU
+    top = layout.create_cell("row")
+    x = 0
+    for gds in (tap, middle, tap):
+        part = db.Layout()
+        part.read(str(gds))
+        cell = layout.create_cell(f"{part.top_cell().name}_{x}")
+        cell.copy_tree(part.top_cell())
+        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, 0)))
+        x += part.top_cell().bbox().width()
+    top.flatten(-1, True)
+    layout.write(str(path))
+    return path

@@ -4,9 +4,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-import klayout.db as kdb
 import pytest
 
+import helpers
 import kitdrc
 from retarget import RetargetError, bench, source
 
@@ -49,27 +49,10 @@ def test_bench_row(tmp_path):
     tap = subprocess.run([sys.executable, "-m", "retarget.cli", str(ROOT / "source" / "tap.toml"), "--out", str(tmp_path),
                           "--lef", str(tmp_path), "--report", str(tmp_path)], cwd=ROOT, capture_output=True, text=True, timeout=300)
     assert tap.returncode == 0, tap.stderr
-    gds = tapped(tmp_path / "sable8t_array_2.gds", tmp_path / "sable8t_tap.gds", tmp_path / "row.gds")
+    gds = helpers.tapped(tmp_path / "sable8t_array_2.gds", tmp_path / "sable8t_tap.gds", tmp_path / "row.gds")
     found = kitdrc.run(gds, tmp_path, top="row", rules=None, tables=())
     print(f"kit deck on tap, array_2, tap: {len(found)} violations")
     assert found == []
-
-
-def tapped(array, tap, path):
-    """A row of the tap, the array and the tap again, abutted."""
-    layout = kdb.Layout()
-    layout.dbu = kitdrc.DBU
-    top = layout.create_cell("row")
-    x = 0
-    for gds in (tap, array, tap):
-        part = kdb.Layout()
-        part.read(str(gds))
-        cell = layout.create_cell(f"{part.top_cell().name}_{x}")
-        cell.copy_tree(part.top_cell())
-        top.insert(kdb.CellInstArray(cell.cell_index(), kdb.Trans(x, 0)))
-        x += part.top_cell().bbox().width()
-    layout.write(str(path))
-    return path
 
 
 # refuse a stage count under one and a missing stage source

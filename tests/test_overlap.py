@@ -68,6 +68,31 @@ def test_concave_corner_at_window():
     assert ("Cont", "right", 560, "Activ", "right", 600) in named(overlap.enclosure_arcs(activ, contact, "x", 70))
 
 
+# hold a wall drawn flush with the contact, on each side and in a corner
+@pytest.mark.parametrize("metal, axis, expected", [
+    ((400, 0, 1000, 600), "x", [("Cont", "right", 560, "Metal1", "right", 1000), ("Metal1", "left", 400, "Cont", "left", 400)]),
+    ((0, 0, 560, 600), "x", [("Cont", "right", 560, "Metal1", "right", 560), ("Metal1", "left", 0, "Cont", "left", 400)]),
+    ((0, 200, 1000, 600), "y", [("Cont", "top", 360, "Metal1", "top", 600), ("Metal1", "bottom", 200, "Cont", "bottom", 200)]),
+    ((0, 0, 1000, 360), "y", [("Cont", "top", 360, "Metal1", "top", 360), ("Metal1", "bottom", 0, "Cont", "bottom", 200)]),
+    ((400, 200, 1000, 600), "x", [("Cont", "right", 560, "Metal1", "right", 1000), ("Metal1", "left", 400, "Cont", "left", 400)]),
+    ((400, 200, 1000, 600), "y", [("Cont", "top", 360, "Metal1", "top", 600), ("Metal1", "bottom", 200, "Cont", "bottom", 200)]),
+], ids=["left", "right", "bottom", "top", "corner x", "corner y"])
+def test_flush_wall(metal, axis, expected):
+    contact = box("Cont", 400, 200, 560, 360)
+    assert named(overlap.enclosure_arcs(box("Metal1", *metal), contact, axis, 50)) == expected
+
+
+# find a flush wall once when a step beside it is in the window
+def test_flush_wall_beside_step():
+    metal = from_points([(0, 0), (480, 0), (480, 200), (1000, 200), (1000, 600), (0, 600)], "Metal1")
+    contact = box("Cont", 400, 200, 560, 360)
+    assert named(overlap.enclosure_arcs(metal, contact, "y", 50)) == [
+        ("Cont", "top", 360, "Metal1", "top", 600),
+        ("Metal1", "bottom", 0, "Cont", "bottom", 200),
+        ("Metal1", "bottom", 200, "Cont", "bottom", 200),
+    ]
+
+
 def test_generate_takes_rule_and_cache(make_cell, make_context):
     cell = make_cell(("Activ", (0, 0, 1000, 600)), ("Cont", (400, 200, 560, 360)))
     context = make_context([Rule("enclose", "Activ", "Cont", "Cnt.c", 70)])

@@ -9,11 +9,11 @@ def _overlapping(first, second):
     return a[0] < b[2] and b[0] < a[2] and a[1] < b[3] and b[1] < a[3]
 
 
-def _covered(outer, edge):
-    """Parts of the edge's span where outer has material just outside the edge."""
-    outward = -edge.inside
+def _covered(outer, edge, inward=False):
+    """Parts of the edge's span where outer has material just outside the edge, or just inside it."""
+    step = edge.inside if inward else -edge.inside
     other = "y" if edge.axis == "x" else "x"
-    probe2 = 2 * edge.pos + outward  # half a nm outside, in doubled units
+    probe2 = 2 * edge.pos + step  # half a nm off the edge, in doubled units
     low, high = edge.span()
     pieces = []
     for start, end in outer.extent2(other, probe2):
@@ -21,6 +21,11 @@ def _covered(outer, edge):
         if start < end:
             pieces.append((start, end))
     return pieces
+
+
+def _arc(wall, edge):
+    """The arc that holds wall beyond edge, in the order of the axis."""
+    return (wall, edge) if edge.inside == 1 else (edge, wall)
 
 
 def enclosure_arcs(outer, inner, axis, value):
@@ -37,10 +42,17 @@ def enclosure_arcs(outer, inner, axis, value):
                 low, high = wall.span()
                 if high < start - value or low > end + value:
                     continue
-                if edge.inside == 1:
-                    arcs.append((wall, edge))
-                else:
-                    arcs.append((edge, wall))
+                arcs.append(_arc(wall, edge))
+
+        # A wall flush with the edge leaves no material outside it, so the probe above
+        # misses it. Hold such a wall where outer covers the edge from inside.
+        for start, end in _covered(outer, edge, inward=True):
+            for wall in outer.axis_edges(axis):
+                if wall.inside != edge.inside or wall.pos != edge.pos:
+                    continue
+                low, high = wall.span()
+                if low < end and start < high and _arc(wall, edge) not in arcs:
+                    arcs.append(_arc(wall, edge))
     return arcs
 
 

@@ -33,7 +33,7 @@ Before any pass runs, `retarget` checks that the source is sound and that it is 
 | Vias | every Via1 lies wholly inside Metal1 and wholly inside Metal2 |
 | Gates | the poly of each transistor in the table cuts its Activ in two. The Activ just past the two sides of the gate must belong to different pieces of the Activ outside the poly. A poly that stops inside its Activ fails, whichever way it runs |
 
-A cut that touches the edge of its layer is inside it. The message gives the shape's name and the centre of its box in um, for example `Cont1 at (0.80, 1.20) um is not wholly inside Metal1`.
+A cut that touches the edge of its layer is inside it, and the compactor moves that edge out to the rule's enclosure as on any other side. The message gives the shape's name and the centre of its box in um, for example `Cont1 at (0.80, 1.20) um is not wholly inside Metal1`.
 
 The netlist check then extracts the source with klayout.db. Labels name the nets. Activ outside the gates, GatPoly, Cont, Metal1, Via1 and Metal2 connect as they do in the kit. Every piece of GatPoly over Activ is a MOS transistor, P type where pSD covers the Activ, and it takes the name of the settings entry whose gate point it holds. KLayout's netlist comparer then pairs the source with the `.SUBCKT` of the cell's name in the schematic. The following must agree:
 
