@@ -102,6 +102,13 @@ def test_buf_2_five_sites(tech, row, rule_table):
     assert build(ROOT / "source" / "buf_2.toml", tech, row, rule_table).result.width == 2400
 
 
+# keep ebufn_2 in nine sites, one under its area goal
+def test_ebufn_2_nine_sites(tech, row, rule_table):
+    built = build(ROOT / "source" / "ebufn_2.toml", tech, row, rule_table)
+    assert built.result.width == 4320
+    assert built.after["x"][0] == 4220
+
+
 def test_edges_on_grid(built):
     for polygon in built.cell.polygons:
         for edge in polygon.edges:
