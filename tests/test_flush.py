@@ -12,8 +12,8 @@ import kitdrc
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# a flush bottom, flush sides and a corner on Cont, flush ends on Via1
-CASES = ["flush_inv", "flush_corner", "flush_via"]
+# a flush bottom, flush sides and a corner on Cont, flush ends on Via1, one cut flush with each enclosing layer
+CASES = ["flush_inv", "flush_corner", "flush_via", "cut_flush"]
 
 CUTS = ("Cont", "Via1")
 LAYERS = ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2")

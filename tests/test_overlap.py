@@ -35,6 +35,27 @@ def test_contact_in_activ():
     ]
 
 
+# enclose a contact drawn flush with its pad's left edge
+def test_contact_flush_with_pad():
+    pad = box("GatPoly", 0, 0, 300, 300)
+    contact = box("Cont", 0, 70, 160, 230)
+    assert named(overlap.enclosure_arcs(pad, contact, "x", 70)) == [
+        ("Cont", "right", 160, "GatPoly", "right", 300),
+        ("GatPoly", "left", 0, "Cont", "left", 0),
+    ]
+
+
+# enclose a contact flush with a notch's wall, and past the notch
+def test_contact_flush_in_notch():
+    pad = from_points([(0, 0), (300, 0), (300, 300), (100, 300), (100, 150), (0, 150)], "GatPoly")
+    contact = box("Cont", 100, 70, 260, 230)
+    assert named(overlap.enclosure_arcs(pad, contact, "x", 70)) == [
+        ("Cont", "right", 260, "GatPoly", "right", 300),
+        ("GatPoly", "left", 0, "Cont", "left", 100),
+        ("GatPoly", "left", 100, "Cont", "left", 100),
+    ]
+
+
 # catch a corner 40 nm away
 def test_concave_corner_in_window():
     activ = from_points(ACTIV_L, "Activ")
