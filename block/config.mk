@@ -11,11 +11,11 @@ export SDC_FILE = $(BLOCK_DIR)/constraint.sdc
 export DIE_AREA = 0 0 71.52 67.20
 export CORE_AREA = 18.24 16.80 53.28 50.40
 
-# Keep the bus and its drivers from repair and buffering
+# Keep the bus, its drivers and the enable buffers from repair and buffering
 export PRE_FLOORPLAN_TCL = $(BLOCK_DIR)/keep.tcl
 export POST_PDN_TCL = $(BLOCK_DIR)/keep_drivers.tcl
 
-# The library has no buffer yet: check that nothing needs repair instead
+# Check that nothing needs repair, rather than let the flow buffer or resize
 export PRE_RESIZE_TCL = $(BLOCK_DIR)/no_buffer.tcl
 export PRE_CTS_TCL = $(BLOCK_DIR)/no_clock_tree.tcl
 

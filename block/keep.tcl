@@ -1,6 +1,13 @@
-# sable8t block bus nets
+# sable8t block kept nets
 
 # keep the bus nets from repair and buffering
 foreach net [get_nets bus*] {
+  set_dont_touch $net
+}
+
+# keep the enable buffers
+# The floorplan's remove_buffers takes out every buffer of the netlist, and the
+# block's buf_2 drivers are meant. A buffer on a net marked do not touch stays.
+foreach net [get_nets en_b*] {
   set_dont_touch $net
 }

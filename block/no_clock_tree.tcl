@@ -70,12 +70,12 @@ proc sable8t_clock_error { message } {
 
 # check that every clock is virtual instead of building a tree
 # The block is combinational, so there is no clock net to build a tree on, and
-# the library has no buffer to build it with.
+# the library has no clock buffer to build it with.
 proc clock_tree_synthesis { args } {
   # stop on a clock net in STA
   foreach clock [all_clocks] {
     if { [llength [get_property $clock sources]] > 0 } {
-      sable8t_clock_error "sable8t block has a clock net on [get_name $clock], and the library has no buffer"
+      sable8t_clock_error "sable8t block has a clock net on [get_name $clock], and the library has no clock buffer"
     }
   }
 
@@ -99,10 +99,10 @@ proc clock_tree_synthesis { args } {
   foreach definition $definitions {
     lassign $definition name generated sources
     if { $generated } {
-      sable8t_clock_error "sable8t block SDC defines generated clock $name, and the library has no buffer"
+      sable8t_clock_error "sable8t block SDC defines generated clock $name, and the library has no clock buffer"
     }
     if { [llength $sources] > 0 } {
-      sable8t_clock_error "sable8t block SDC puts clock $name on [join $sources {, }], and the library has no buffer"
+      sable8t_clock_error "sable8t block SDC puts clock $name on [join $sources {, }], and the library has no clock buffer"
     }
     lappend virtual $name
   }

@@ -21,6 +21,9 @@ PAIRS = [
     ("sable8t_fill_1", "sg13g2_fill_1", None),
     ("sable8t_mux2_1", "sg13g2_mux2_1", ("A0", "X")),
     ("sable8t_einvn_1", "sg13g2_einvn_2", ("A", "Z")),
+    ("sable8t_inv_4", "sg13g2_inv_4", ("A", "Y")),
+    ("sable8t_buf_2", "sg13g2_buf_2", ("A", "X")),
+    ("sable8t_ebufn_2", "sg13g2_ebufn_2", ("A", "Z")),
 ]
 SLEW_INDEX = 1
 LOAD_INDEX = 1
@@ -104,8 +107,9 @@ def figures(library, name, arc, point):
     return found
 
 
-def compare_corner(own_path, kit_path, pairs=PAIRS):
+def compare_corner(own_path, kit_path, pairs=None):
     """Rows of (pair, sable8t figures, kit figures, point) for one corner."""
+    pairs = PAIRS if pairs is None else pairs
     keep = [name for pair in pairs for name in pair[:2]]
     libraries = [reader.read(own_path, keep), reader.read(kit_path, keep)]
     for library in libraries:

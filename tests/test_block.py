@@ -4,12 +4,15 @@ import importlib.util
 import math
 import os
 import re
+import shutil
+import subprocess
 import tomllib
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
+from char.__main__ import library_of
 from retarget import row as row_module
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -28,8 +31,9 @@ make_netlist = load("make_netlist", "block/make_netlist.py")
 make_platform = load("make_platform", "scripts/make_platform.py")
 
 
-def locked_cells():
-    return tomllib.loads((ROOT / "signoff/sable8t.limits.toml").read_text())["library"]["cells"]
+def library_cells():
+    """The locked cells and every [[cell]] that the configuration adds."""
+    return library_of(ROOT / "signoff/sable8t.toml", ROOT)[0]
 
 
 def make_variables(path):
@@ -44,8 +48,8 @@ def placed_by_flow():
 
 
 def missing_cells(netlist_text):
-    """Locked cells that neither the netlist nor the flow places."""
-    return sorted(set(locked_cells()) - make_netlist.cells_used(netlist_text) - placed_by_flow())
+    """Library cells that neither the netlist nor the flow places."""
+    return sorted(set(library_cells()) - make_netlist.cells_used(netlist_text) - placed_by_flow())
 
 
 # keep the committed netlist current
@@ -53,12 +57,12 @@ def test_netlist_is_generated():
     assert (ROOT / "block/sable8t_block.v").read_text() == make_netlist.netlist()
 
 
-# use every locked cell
-def test_block_uses_every_locked_cell():
+# use every library cell
+def test_block_uses_every_library_cell():
     text = (ROOT / "block/sable8t_block.v").read_text()
     print("netlist cells:", sorted(make_netlist.cells_used(text)), "flow places:", sorted(placed_by_flow()))
     assert missing_cells(text) == []
-    assert make_netlist.cells_used(text) <= set(locked_cells())
+    assert make_netlist.cells_used(text) <= set(library_cells())
     assert not KIT_CELL.search(text)
 
 
@@ -121,7 +125,7 @@ def test_platform_has_no_kit_cell_view(platform):
     print("platform files:", len(files))
     assert not [path for path in files if "sg13g2_stdcell" in path.name or "sg13g2_io" in path.name]
     macros = re.findall(r"^MACRO (\S+)", (platform / "lef/sable8t.lef").read_text(), re.M)
-    assert sorted(macros) == sorted(locked_cells())
+    assert sorted(macros) == sorted(library_cells())
     assert not re.search(r"^MACRO ", (platform / "lef/sable8t_tech.lef").read_text(), re.M)
     for path in (platform / "lib").glob("*.lib"):
         cells = re.findall(r"^\s*cell\s*\(\s*\"?(\w+)", path.read_text(), re.M)
@@ -175,3 +179,43 @@ def test_layer_map_must_be_one(tmp_path):
         make_platform.layer_map("<map-file>a</map-file><map-file>b</map-file>", tmp_path / "x.map")
     with pytest.raises(make_platform.PlatformError, match="0 layer maps"):
         make_platform.layer_map("<technology/>", tmp_path / "x.map")
+
+
+# simulate the netlist on the committed models in all three modes
+def test_block_function(tmp_path):
+    assert shutil.which("iverilog") and shutil.which("vvp"), "iverilog and vvp must be on PATH"
+    cells = sorted(make_netlist.cells_used((ROOT / "block/sable8t_block.v").read_text()))
+    models = [ROOT / "verilog" / f"{cell}.v" for cell in cells]
+    missing = [str(path) for path in models if not path.is_file()]
+    assert not missing, f"no model: {missing}"
+    bench = tmp_path / "bench.v"
+    bench.write_text("\n".join([
+        "`timescale 1ns / 1ps",
+        "module bench;",
+        "  reg [7:0] d; reg [2:0] sh; reg [2:0] oe_b; wire [7:0] y;",
+        "  integer value, shift, mode;",
+        "  sable8t_block dut (.d(d), .sh(sh), .oe_b(oe_b), .y(y));",
+        "  initial begin",
+        "    for (value = 0; value < 256; value = value + 37)",
+        "      for (shift = 0; shift < 8; shift = shift + 1)",
+        "        for (mode = 0; mode < 3; mode = mode + 1) begin",
+        "          d = value; sh = shift; oe_b = ~(3'b1 << mode);",
+        "          #5 $display(\"Y %0d %0d %0d %0d\", mode, value, shift, y);",
+        "        end",
+        "    $finish;",
+        "  end",
+        "endmodule",
+    ]) + "\n")
+    compiled = tmp_path / "bench.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(compiled), str(ROOT / "block/sable8t_block.v"), *map(str, models), str(bench)],
+                   check=True, capture_output=True, text=True, timeout=60)
+    printed = subprocess.run(["vvp", "-n", str(compiled)], check=True, capture_output=True, text=True, timeout=60).stdout
+    rows = [tuple(map(int, line.split()[1:])) for line in printed.splitlines() if line.startswith("Y ")]
+    print(f"{len(rows)} vectors simulated")
+    assert len(rows) == 7 * 8 * 3
+
+    # compare with the block's table
+    for mode, value, shift, y in rows:
+        rotated = ((value >> shift) | (value << (8 - shift))) & 0xFF
+        expected = (rotated, value, make_netlist.CONSTANT)[mode]
+        assert y == expected, f"oe_b mode {mode}, d {value:#04x}, sh {shift}: y {y:#04x}, expected {expected:#04x}"

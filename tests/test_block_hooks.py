@@ -13,7 +13,7 @@ FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 
 NO_BUFFER = ("block/no_buffer.tcl", "repair_design_helper")
 NO_CLOCK_TREE = ("block/no_clock_tree.tcl", "clock_tree_synthesis")
-BUFFER_PASS = "sable8t: no buffer to repair with; 0 slew and 0 capacitance violations"
+BUFFER_PASS = "sable8t: repair_design not run; 0 slew and 0 capacitance violations"
 CLOCK_PASS = "all virtual; no clock tree built"
 
 # hand the hook the loaded case's own SDC
@@ -71,7 +71,7 @@ def test_no_buffer_passes(tmp_path, case):
 def test_no_buffer_stops(tmp_path, case, line, pin):
     status, output = run_hook(tmp_path, NO_BUFFER, case)
     assert status != 0
-    assert f"sable8t: no buffer to repair with; {line}" in output
+    assert f"sable8t: repair_design not run; {line}" in output
     # find the violator by name
     assert any(row.split()[:1] == [pin] and "VIOLATED" in row for row in output.splitlines())
 

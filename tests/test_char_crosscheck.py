@@ -76,18 +76,20 @@ def header(title):
 
 
 # three-state output capacitance, driver off: charge over swing against an AC analysis at mid-supply
-def test_output_capacitance_against_ac(tmp_path, library):
-    cell = cell_of(library, "sable8t_einvn_1")
+@pytest.mark.parametrize("name", ["sable8t_einvn_1", "sable8t_ebufn_2"])
+def test_output_capacitance_against_ac(tmp_path, library, name):
+    cell = cell_of(library, name)
     table = float(pin_of(cell, "Z")["capacitance"]) * 1e-12
+    netlist = built(EXTRACTED / f"{name}.spice")
     frequency = 1e6
     text = "\n".join([
-        header("einvn_1 Z capacitance by AC"),
-        f'.include "{built(EXTRACTED / "sable8t_einvn_1.spice")}"',
+        header(f"{name} Z capacitance by AC"),
+        f'.include "{netlist}"',
         "vd vdd 0 1.2",
         "va a 0 0",
         "vte te 0 1.2",
         "vz z 0 dc 0.6 ac 1",
-        "xdut a te z vdd 0 sable8t_einvn_1",
+        f"xdut a te z vdd 0 {name}",
         ".control",
         f"ac lin 1 {frequency:g} {frequency:g}",
         f"let cz = -imag(vz#branch)/(2*pi*{frequency:g})",
@@ -96,16 +98,17 @@ def test_output_capacitance_against_ac(tmp_path, library):
         ".endc",
         ".end",
     ])
-    assert "A TE_B Z VDD VSS" in built(EXTRACTED / "sable8t_einvn_1.spice").read_text()
+    assert "A TE_B Z VDD VSS" in netlist.read_text()
     measured = simulate(tmp_path, text, ["cz"])["cz"]
-    print(f"Z capacitance: Liberty {table * 1e15:.3f} fF, AC {measured * 1e15:.3f} fF")
+    print(f"{name} Z capacitance: Liberty {table * 1e15:.3f} fF, AC {measured * 1e15:.3f} fF")
     assert measured > 0
     assert abs(table / measured - 1) < 0.1
 
 
 # three-state disable: hand RC estimates at the largest load, where the pull's RC dominates
-def test_disable_delay_against_rc(library, corner):
-    cell = cell_of(library, "sable8t_einvn_1")
+@pytest.mark.parametrize("name", ["sable8t_einvn_1", "sable8t_ebufn_2"])
+def test_disable_delay_against_rc(library, corner, name):
+    cell = cell_of(library, name)
     pin = pin_of(cell, "Z")
     group = timing_of(pin, "TE_B", "three_state_disable")
     capacitance = float(pin["capacitance"])
@@ -113,14 +116,14 @@ def test_disable_delay_against_rc(library, corner):
     estimate = decks.PULL_KOHM * 1e3 * (load + capacitance) * 1e-12 * math.log(1 / (1 - decks.DISABLE_MOVE)) * 1e9
     for table in ("cell_rise", "cell_fall"):
         delay = value(library, group, table, 0, len(corner.loads) - 1)
-        print(f"disable {table}: Liberty {delay * 1e3:.1f} ps, RC estimate {estimate * 1e3:.1f} ps")
+        print(f"{name} disable {table}: Liberty {delay * 1e3:.1f} ps, RC estimate {estimate * 1e3:.1f} ps")
         assert abs(delay / estimate - 1) < 0.1
 
     # the transition is the pull's RC between the slew thresholds, 80 % to 20 % of the way
     span = decks.PULL_KOHM * 1e3 * (load + capacitance) * 1e-12 * math.log(0.8 / 0.2) * 1e9
     for table in ("rise_transition", "fall_transition"):
         slew = value(library, group, table, 0, len(corner.loads) - 1)
-        print(f"disable {table}: Liberty {slew * 1e3:.1f} ps, RC estimate {span * 1e3:.1f} ps")
+        print(f"{name} disable {table}: Liberty {slew * 1e3:.1f} ps, RC estimate {span * 1e3:.1f} ps")
         assert abs(slew / span - 1) < 0.1
 
     # the enable arc from the same pin is far slower at this load

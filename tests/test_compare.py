@@ -5,15 +5,34 @@ import shutil
 import pytest
 
 from char import compare
+from char.__main__ import library_of
 from char.reader import LibertyError, Table
 
 OWN = "views_small.lib"
 KIT = "compare_kit.lib"
 
+# the cells that both case files hold
+CASE_CELLS = ("sable8t_inv_1", "sable8t_tiehi", "sable8t_tielo", "sable8t_fill_1", "sable8t_mux2_1", "sable8t_einvn_1")
+ALL_PAIRS = list(compare.PAIRS)
+CASE_PAIRS = [pair for pair in ALL_PAIRS if pair[0] in CASE_CELLS]
+
+
+@pytest.fixture(autouse=True)
+def case_pairs(monkeypatch):
+    monkeypatch.setattr(compare, "PAIRS", CASE_PAIRS)
+
+
+# compare every library cell but the tap
+def test_every_library_cell_has_a_pair(root):
+    cells = library_of(root / "signoff" / "sable8t.toml", root)[0]
+    paired = {pair[0] for pair in ALL_PAIRS}
+    print("not compared:", sorted(set(cells) - paired))
+    assert set(cells) - paired == {"sable8t_tap"}
+
 
 @pytest.fixture(scope="module")
 def rows(cases):
-    found = compare.compare_corner(cases / OWN, cases / KIT)
+    found = compare.compare_corner(cases / OWN, cases / KIT, CASE_PAIRS)
     return {pair[0]: (mine, theirs, point) for pair, mine, theirs, point in found}
 
 

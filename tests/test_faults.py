@@ -1,6 +1,7 @@
 """Planted faults."""
 
 import shlex
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -123,3 +124,26 @@ def test_swap_refuses_garbled_file(tmp_path):
     done = swap(path)
     assert done.returncode != 0
     assert "unreadable" in done.stderr
+
+
+# check that the diagonal_shadow build leaves out exactly the cells the bug makes the compactor refuse
+def test_diagonal_shadow_build_leaves_out_refused_cells(tmp_path):
+    fault = next(fault for fault in FAULTS if fault["name"] == "diagonal_shadow")
+    assignments = [word for word in shlex.split(fault["build"]) if word.startswith("SETTINGS=")]
+    assert len(assignments) == 1, f"no SETTINGS in the build: {fault['build']}"
+    listed = subprocess.run(["make", "-s", "--no-print-directory", "--eval", "print-settings: ; @echo $(SETTINGS)", "print-settings", *assignments],
+                            cwd=ROOT, capture_output=True, text=True, check=True).stdout
+    built = set(listed.split())
+    assert built, f"SETTINGS is empty in the build: {fault['build']}"
+    left_out = sorted(path.name for path in (ROOT / "source").glob("*.toml") if f"source/{path.name}" not in built)
+    print("left out:", left_out)
+
+    # plant the bug in a copy and build what was left out
+    for folder in ("retarget", "rules", "rows", "source", "cells"):
+        shutil.copytree(ROOT / folder, tmp_path / folder)
+    subprocess.run(["patch", "-p1", "--batch", "-i", str(ROOT / fault["patch"])], cwd=tmp_path, check=True, capture_output=True)
+    for name in left_out:
+        done = subprocess.run([sys.executable, "-m", "retarget.cli", f"source/{name}", "--out", "gds", "--lef", "lef", "--report", "report"],
+                              cwd=tmp_path, capture_output=True, text=True, timeout=300)
+        print(name, done.returncode, done.stderr.splitlines()[:1])
+        assert done.returncode == 2 and "positive cycle" in done.stderr

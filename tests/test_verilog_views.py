@@ -91,11 +91,14 @@ def test_ports_and_header(models):
     assert "assign L_HI = 1'b1;" in models["sable8t_tiehi"].read_text()
 
 
-def test_ports_follow_signoff(models, root):
+# check the committed models against the configuration's ports
+def test_ports_follow_signoff(root):
     configuration = tomllib.loads((root / "signoff" / "sable8t.toml").read_text())
     for cell in configuration["cell"]:
         ports = [port for port in cell["ports"].split() if port not in ("VDD", "VSS")]
-        assert f"module {cell['name']} ({', '.join(ports)});" in models[cell["name"]].read_text(), cell["name"]
+        model = root / "verilog" / f"{cell['name']}.v"
+        assert model.is_file(), f"{model.name} is missing: run make views"
+        assert f"module {cell['name']} ({', '.join(ports)});" in model.read_text(), cell["name"]
         print(f"{cell['name']}: {' '.join(ports)}")
 
 

@@ -69,56 +69,6 @@ library (views_small) {
       fall_capacitance : 0.0031;
     }
   }
-  cell (sable8t_inv_4) {
-    area : 9.6768;
-    cell_leakage_power : 70.5;
-    leakage_power () {
-      value : 90.5;
-      when : "A&!Y";
-    }
-    leakage_power () {
-      value : 50.5;
-      when : "!A&Y";
-    }
-    pin (Y) {
-      direction : "output";
-      function : "!A";
-      timing () {
-        related_pin : "A";
-        timing_sense : negative_unate;
-        timing_type : combinational;
-        cell_rise (TIMING_DELAY_3x3) {
-          index_1 ("0.01, 0.1, 0.5");
-          index_2 ("0.001, 0.02, 0.1");
-          values ("0.100, 0.101, 0.102", "0.110, 0.111, 0.112", "0.120, 0.121, 0.122");
-        }
-        rise_transition (TIMING_DELAY_3x3) {
-          values ("0.300, 0.301, 0.302", "0.310, 0.311, 0.312", "0.320, 0.321, 0.322");
-        }
-        cell_fall (TIMING_DELAY_3x3) {
-          values ("0.200, 0.201, 0.202", "0.210, 0.211, 0.212", "0.220, 0.221, 0.222");
-        }
-        fall_transition (TIMING_DELAY_3x3) {
-          values ("0.400, 0.401, 0.402", "0.410, 0.411, 0.412", "0.420, 0.421, 0.422");
-        }
-      }
-      internal_power () {
-        related_pin : "A";
-        rise_power (POWER_3x3) {
-          values ("0.0010, 0.0011, 0.0012", "0.0013, 0.0014, 0.0015", "0.0016, 0.0017, 0.0018");
-        }
-        fall_power (POWER_3x3) {
-          values ("0.0020, 0.0021, 0.0022", "0.0023, 0.0024, 0.0025", "0.0026, 0.0027, 0.0028");
-        }
-      }
-    }
-    pin (A) {
-      direction : "input";
-      capacitance : 0.0128;
-      rise_capacitance : 0.0129;
-      fall_capacitance : 0.0127;
-    }
-  }
   cell (sable8t_mux2_1) {
     area : 14.5152;
     cell_leakage_power : 210.0;

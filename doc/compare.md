@@ -14,6 +14,9 @@ Each sable8t cell is set against the kit's nearest cell at both corners. A table
 | `sable8t_fill_1` | `sg13g2_fill_1` | none | 1.613 / 1.814 (0.889) | none | none | none | 0 / 0 (none) | none |
 | `sable8t_mux2_1` | `sg13g2_mux2_1` | A0 to X | 14.52 / 18.14 (0.8) | 0.1602 / 0.1934 (0.828) | 0.09754 / 0.09993 (0.976) | 8.246 / 2.781 (2.97) | 200.1 / 246.3 (0.812) | 10.5 / 17.6 (0.597) |
 | `sable8t_einvn_1` | `sg13g2_einvn_2` | A to Z | 8.064 / 16.33 (0.494) | 0.1892 / 0.09392 (2.01) | 0.1947 / 0.08242 (2.36) | 2.761 / 4.082 (0.676) | 79.1 / 240.4 (0.329) | 6.336 / 5.773 (1.1) |
+| `sable8t_inv_4` | `sg13g2_inv_4` | A to Y | 9.677 / 10.89 (0.889) | 0.06034 / 0.05347 (1.13) | 0.03976 / 0.04058 (0.98) | 11.72 / 11.22 (1.04) | 232 / 251.9 (0.921) | 10.25 / 10.6 (0.967) |
+| `sable8t_buf_2` | `sg13g2_buf_2` | A to X | 8.064 / 9.072 (0.889) | 0.1262 / 0.1282 (0.985) | 0.05376 / 0.05526 (0.973) | 2.322 / 2.619 (0.887) | 154.1 / 181.5 (0.849) | 17.29 / 19.43 (0.89) |
+| `sable8t_ebufn_2` | `sg13g2_ebufn_2` | A to Z | 14.52 / 18.14 (0.8) | 0.162 / 0.1456 (1.11) | 0.09749 / 0.07785 (1.25) | 2.908 / 2.617 (1.11) | 204.2 / 236.4 (0.864) | 23.79 / 18.06 (1.32) |
 
 ## slow_1p08V_125C
 
@@ -25,7 +28,10 @@ Each sable8t cell is set against the kit's nearest cell at both corners. A table
 | `sable8t_fill_1` | `sg13g2_fill_1` | none | 1.613 / 1.814 (0.889) | none | none | none | 0 / 0 (none) | none |
 | `sable8t_mux2_1` | `sg13g2_mux2_1` | A0 to X | 14.52 / 18.14 (0.8) | 0.2343 / 0.2854 (0.821) | 0.1547 / 0.1576 (0.982) | 8.201 / 2.594 (3.16) | 1176 / 1057 (1.11) | 8.468 / 13.4 (0.632) |
 | `sable8t_einvn_1` | `sg13g2_einvn_2` | A to Z | 8.064 / 16.33 (0.494) | 0.287 / 0.136 (2.11) | 0.3098 / 0.1238 (2.5) | 2.659 / 4.012 (0.663) | 369.6 / 697.5 (0.53) | 5.238 / 4.619 (1.13) |
+| `sable8t_inv_4` | `sg13g2_inv_4` | A to Y | 9.677 / 10.89 (0.889) | 0.07844 / 0.07385 (1.06) | 0.04814 / 0.05503 (0.875) | 11.25 / 10.55 (1.07) | 1214 / 1226 (0.99) | 8.317 / 8.265 (1.01) |
+| `sable8t_buf_2` | `sg13g2_buf_2` | A to X | 8.064 / 9.072 (0.889) | 0.179 / 0.1813 (0.988) | 0.08528 / 0.08539 (0.999) | 2.243 / 2.453 (0.914) | 802.1 / 882.3 (0.909) | 14.08 / 15.44 (0.912) |
+| `sable8t_ebufn_2` | `sg13g2_ebufn_2` | A to Z | 14.52 / 18.14 (0.8) | 0.2377 / 0.2108 (1.13) | 0.1548 / 0.1232 (1.26) | 2.804 / 2.444 (1.15) | 986.4 / 932 (1.06) | 19.28 / 10.29 (1.87) |
 
 The tap (`sable8t_tap`) is not listed, because the kit has no well-tap cell.
 
-Delay, slew and energy are read at the second input slew and the second load of the sable8t cell's own cell_rise table (index 1, 1, counting from 0), which is 0.0966 ns and 0.0234 pF for every cell. The tables of `sg13g2_einvn_2` have a different grid that lacks this point, so their figures are interpolated bilinearly. A figure of none is one that the cell does not have, or a ratio to a kit figure of zero.
+Delay, slew and energy are read at the second input slew and the second load of the sable8t cell's own cell_rise table (index 1, 1, counting from 0), which is 0.0966 ns and 0.0234 pF for every cell. The tables of `sg13g2_einvn_2`, `sg13g2_inv_4`, `sg13g2_buf_2`, `sg13g2_ebufn_2` have a different grid that lacks this point, so their figures are interpolated bilinearly. A figure of none is one that the cell does not have, or a ratio to a kit figure of zero.
