@@ -4,13 +4,16 @@ sable-retarget migrates standard cells into IHP SG13G2 by layout compaction, in 
 
 ## Cells
 
-The library holds the central cells of the first use case. Each passes sign-off's `drc`, `abutment`, `lvs`, `pex`, `lef`, `original`, `logic`, `liberty` and `arcs` checks and meets its area goal, which is the area of the kit's cell of the same function. Widths, areas and wiring capacitances are the figures of `signoff run signoff/sable8t.toml` on the landing that added the wide-metal states.
+The library holds the central cells of the first use case and the three driving cells of the second. Each passes sign-off's `drc`, `abutment`, `lvs`, `pex`, `lef`, `original`, `logic`, `liberty` and `arcs` checks and meets its area goal, which is the area of the kit's cell of the same function. Widths, areas and wiring capacitances are the figures of `signoff run signoff/sable8t.toml` on the landing that added the wide-metal states, and for inv_4, buf_2 and ebufn_2 at commit eea9278. `doc/sizing.md` gives the sizes of the driving cells and why.
 
 | Cell | Function | Ports | Width (um) | Area (um2) | Goal (um2) | Wiring (fF) |
 |---|---|---|---|---|---|---|
 | `sable8t_inv_1` | Y = !A | A Y | 1.44 | 4.838 | 4.839 | 0.709 |
 | `sable8t_mux2_1` | X = S ? A1 : A0, transmission gates with a select inverter and an output buffer | A0 A1 S X | 4.32 | 14.515 | 16.129 | 3.954 |
 | `sable8t_einvn_1` | Z = !A while TE_B is low, high impedance otherwise | A TE_B Z | 2.40 | 8.064 | 14.516 | 1.821 |
+| `sable8t_inv_4` | Y = !A, four fingers | A Y | 2.88 | 9.677 | 9.677 | 2.039 |
+| `sable8t_buf_2` | X = A, an inverter into a two-finger inverter | A X | 2.40 | 8.064 | 8.064 | 1.777 |
+| `sable8t_ebufn_2` | Z = A while TE_B is low, high impedance otherwise, two-finger output stack | A TE_B Z | 4.32 | 14.515 | 16.128 | 3.259 |
 | `sable8t_tiehi` | L_HI tied high through a PMOS | L_HI | 0.96 | 3.226 | 6.452 | 0.585 |
 | `sable8t_tielo` | L_LO tied low through an NMOS | L_LO | 0.96 | 3.226 | 6.452 | 0.617 |
 | `sable8t_tap` | NWell and substrate ties | | 0.96 | 3.226 | 3.226 | 0.109 |
@@ -69,7 +72,7 @@ The run also plants six faults in copies of the project, from the deliberate tes
 | Fault | What is planted | Must fail |
 |---|---|---|
 | `committed_lef` | a committed LEF that differs from the built one | `rebuilt` |
-| `diagonal_shadow` | the compactor drops the diagonal-shadow spacing arcs | `drc` |
+| `diagonal_shadow` | the compactor drops the diagonal-shadow spacing arcs; every cell is rebuilt with it but ebufn_2, which the compactor then refuses with a positive cycle | `drc` |
 | `contact_enclosure` | the compactor halves the Cnt.c enclosure | `drc` |
 | `mux2_1_swap_source` | A0 and A1 of mux2_1 swapped in its source and settings | `make cells`, by the compactor's source check |
 | `mux2_1_swap_lvs`, `mux2_1_swap_logic` | A0 and A1 label texts swapped in the built GDS of mux2_1 | `lvs`, `logic` |

@@ -1,6 +1,6 @@
 # Routed block
 
-The block proves the library in a placed and routed design. It is an 8-bit right rotator of three `mux2_1` stages whose result shares a tri-state bus with two other sources. Each bus bit has three `einvn_1` drivers with one-hot, active-low enables taken from primary inputs, and an `inv_1` drives each output from the bus. Inverter pairs buffer the shift selects, and tie cells give the constant source its value. The flow adds the well taps and fills every empty site with `fill_1`.
+The block proves the library in a placed and routed design. It is an 8-bit right rotator of three `mux2_1` stages whose result shares a tri-state bus with two other sources. Each bus bit has three drivers with one-hot, active-low enables: two `einvn_1` for the rotator and the data as given, and one `ebufn_2` for the constant. Each enable comes from a primary input through a `buf_2`, which drives the eight drivers of its source. Each shift select goes through an `inv_1` and then an `inv_4`, which drives the select pins of the eight multiplexers of its stage. An `inv_1` drives each output from the bus, and tie cells give the constant source its value. The flow adds the well taps and fills every empty site with `fill_1`.
 
 | `oe_b` | `y` |
 |---|---|
@@ -45,11 +45,11 @@ The core's corner sits on a multiple of the site (18.24, 16.80 um), so the die-r
 
 ## Flow steps that differ
 
-The library has no buffer until `buf_2` is drawn, and the block has no register. Three hooks in `block/` keep the flow honest about this.
+The block has no register, and the netlist chooses every driver. Four hooks in `block/` keep the flow from changing the netlist and check that it needs no repair.
 
 | Hook | Step | What it does |
 |---|---|---|
-| `keep.tcl` | before the floorplan | marks the bus nets do not touch |
+| `keep.tcl` | before the floorplan | marks the bus nets and the buffered enables do not touch; the floorplan's `remove_buffers` would otherwise take out the `buf_2` drivers |
 | `keep_drivers.tcl` | after the power grid | marks the bus drivers do not touch; earlier they would be left out of `global_connect` |
 | `no_buffer.tcl` | before resizing | replaces `repair_design` with a count of slew and capacitance violations against Liberty's limits, and stops the flow on any |
 | `no_clock_tree.tcl` | before CTS | replaces clock tree synthesis with a check that every clock is virtual, both in STA and in the block's own SDC, and stops the flow otherwise; the SDC is `SDC_FILE`, which `KEEP_VARS` keeps past synthesis |
@@ -58,17 +58,20 @@ Timing-driven placement and the repair after global routing are off for the same
 
 ## Results
 
-These figures come from `make block` at commit 64967d1 on 2026-12-20 (OpenROAD 26Q2, 8 cores), read from the routed DEF and the ORFS logs and reports.
+These figures come from `make block` at commit eea9278 on 2026-12-20 (OpenROAD 26Q2, 8 cores), read from the routed DEF and the ORFS logs and reports.
 
 | Cell | Instances |
 |---|---|
 | `sable8t_mux2_1` | 24 |
-| `sable8t_einvn_1` | 24 |
-| `sable8t_inv_1` | 14 |
+| `sable8t_einvn_1` | 16 |
+| `sable8t_ebufn_2` | 8 |
+| `sable8t_inv_1` | 11 |
+| `sable8t_inv_4` | 3 |
+| `sable8t_buf_2` | 3 |
 | `sable8t_tiehi` | 4 |
 | `sable8t_tielo` | 4 |
 | `sable8t_tap` | 12 |
-| `sable8t_fill_1` | 312 |
+| `sable8t_fill_1` | 256 |
 
 The flow's tie repair splits the netlist's one `tiehi` and one `tielo` into one for each load.
 
@@ -76,11 +79,13 @@ The flow's tie repair splits the netlist's one `tiehi` and one `tielo` into one 
 |---|---|
 | Die | 71.52 x 67.20 um |
 | Core | 35.04 x 33.60 um (73 sites by 10 rows), 1177 um2 |
-| Cell area before fill | 674 um2, 57 % of the core |
-| Wire length | 1305 um |
+| Cell area before fill | 764 um2, 65 % of the core |
+| Wire length | 1325 um |
 | Detailed-route violations | 0 |
 | Pins without access | 0 |
 | Antenna violations (`check_antennas`) | 0 nets |
-| Worst slack at typ_1p20V_25C | 0.39 ns of the 1.2 ns budget |
+| Worst slack at typ_1p20V_25C | 0.50 ns of the 1.2 ns budget |
 
-`signoff run` judges the routed GDS in its `routed` check: every row cell is in the block as now drawn, the kit's KLayout DRC finds nothing, and the block's 428 transistors match the database's netlist over the cells' schematics. Timing, antennas and density are not judged there. No net of this block is long enough to need antenna repair, so that case stays open in `signoff/pending`.
+`signoff run` judges the routed GDS in its `routed` check: every row cell is in the block as now drawn, the kit's KLayout DRC finds nothing, and the block's 512 transistors match the database's netlist over the cells' schematics. Timing, antennas and density are not judged there. No net of this block is long enough to need antenna repair, so that case stays open in `signoff/pending`.
+
+`tests/test_block.py` simulates the netlist on the committed Verilog models in all three enable states, for seven data values and every shift.

@@ -58,12 +58,17 @@ The sign-off's `arcs` check simulates again one point of each delay and slew tab
 | `sable8t_einvn_1` disable `cell_fall`, same point | same estimate | 10 % | 319.6 ps | 318.1 ps |
 | `sable8t_einvn_1` disable `rise_transition`, same point | R·(C_load + C_Z)·ln 4 | 10 % | 4185.7 ps | 4185.7 ps |
 | `sable8t_einvn_1` disable `fall_transition`, same point | same estimate | 10 % | 4185.5 ps | 4185.7 ps |
+| `sable8t_ebufn_2` Z capacitance, driver off | AC analysis at 1 MHz, Z biased at half the supply | 10 % | 2.823 fF | 2.806 fF |
+| `sable8t_ebufn_2` disable `cell_rise` at 0.0186 ns, 0.3 pF | R·(C_load + C_Z)·ln(1/0.9) with R = 10 kΩ | 10 % | 324.2 ps | 319.1 ps |
+| `sable8t_ebufn_2` disable `cell_fall`, same point | same estimate | 10 % | 325.2 ps | 319.1 ps |
+| `sable8t_ebufn_2` disable `rise_transition`, same point | R·(C_load + C_Z)·ln 4 | 10 % | 4197.9 ps | 4198.0 ps |
+| `sable8t_ebufn_2` disable `fall_transition`, same point | same estimate | 10 % | 4197.9 ps | 4198.0 ps |
 | `sable8t_inv_1` `cell_rise` at 0.174 ns, 0.0648 pF | a plain deck | 2 % | 263.17 ps | 263.10 ps |
 | `sable8t_inv_1` `cell_fall`, same point | a plain deck | 2 % | 228.87 ps | 229.03 ps |
 | `sable8t_inv_1` `rise_power` at 0.0186 ns, 0.3 pF, from `char/` on the schematic | drain junction and gate overlap charge times VDD², and Veendrick's short-circuit energy | ±5.81 fJ | 4.815 fJ | 3.831 fJ |
 | `sable8t_inv_1` `fall_power`, same point | same estimate | ±5.81 fJ | -0.691 fJ | 0.173 fJ |
 
-The figures are those of `pytest -s tests/test_char_crosscheck.py` on the build of 2026-12-20. At the largest load, the enable delay of the same pin is more than twice the estimate, so the test would also see an enable edge measured in place of a disable one. The inverter's rise and fall differ by 14 % at that point, so swapped edges would fail the 2 % limit.
+The figures are those of `pytest -s tests/test_char_crosscheck.py` on the build of 2026-12-20, and for ebufn_2 on the build of commit eea9278. At the largest load, the enable delay of the same pin is more than twice the estimate, so the test would also see an enable edge measured in place of a disable one. The inverter's rise and fall differ by 14 % at that point, so swapped edges would fail the 2 % limit.
 
 The inverter's energies come from the measurement code of `char/`, run on `cells/sable8t_inv_1.spice` without a build, so a fault in `char/measure.py` shows even when the committed Liberty carries it. The estimate takes its capacitances and mobilities from the kit's lv model cards and the device sizes from the schematic. Its limit is the gate oxide charge of both devices times VDD², since a paper estimate cannot say how the channels' charge splits between the edges. The load's own 432 fJ, subtracted on the wrong edge, puts both edges about 430 fJ off the estimate.
 

@@ -1,0 +1,61 @@
+# Sizing the driving cells
+
+The driving cells of sable8t take their drive from the kit's cell of the same function and their shape from the row. A transistor's width runs up the 3.36 um row, so one finger can be at most 0.89 um (NMOS) or 1.125 um (PMOS), and a gate that runs from the NMOS up to the PMOS holds at most 2.015 um of both together (see `doc/row.md`, "Transistor budget"). A stronger device is drawn as parallel fingers. Each finger is its own transistor in the settings and in the schematic, because the compactor's source check compares single-finger devices, and sign-off's LVS merges the parallel fingers before it compares sizes.
+
+Every device has the least length, 0.13 um.
+
+## inv_4
+
+| Device | Gate | Drain | Source | W (um) | Fingers |
+|---|---|---|---|---|---|
+| MN0 to MN3 | A | Y | VSS | 0.74 | 4 |
+| MP0 to MP3 | A | Y | VDD | 1.12 | 4 |
+
+The cell has the kit's drive: four fingers of 0.74 um NMOS and 1.12 um PMOS, 2.96 and 4.48 um in all. A finger pair uses 1.86 um of the 2.015 um that a shared gate may hold, so no finger needs to be narrower than the kit's.
+
+Five diffusion columns take turns between the rails and Y, with the four gates along y between them. The gates are joined by one poly bar between the NMOS and PMOS rows, and the A contact sits on a pad left of the first gate. A Metal1 bar between the rows joins the two Y columns, so the cell needs no Metal2. The least width is 2.55 um, which rounds up to six sites (2.88 um), the width of the kit's inv_4.
+
+## buf_2
+
+| Device | Gate | Drain | Source | W (um) | Fingers |
+|---|---|---|---|---|---|
+| MN0 | A | X_B | VSS | 0.50 | 1 |
+| MP0 | A | X_B | VDD | 0.74 | 1 |
+| MN1, MN2 | X_B | X | VSS | 0.74 | 2 |
+| MP1, MP2 | X_B | X | VDD | 1.12 | 2 |
+
+The output stage is the kit's: two fingers of 0.74 um NMOS and 1.12 um PMOS. The input inverter has 1.24 um of gate, two thirds of an inv_1, so the 3.72 um of output gate it drives is a fanout of 3, and the P to N ratio stays near 1.5 as in inv_1. A smaller input stage lowers the capacitance on A (2.32 fF against the kit buf_2's 2.62 fF at the typical corner) at the cost of a slower first stage. An input stage the size of an inv_1 would give a fanout of only 2 and load A with 3.1 fF.
+
+The diffusion runs as four columns (X_B, a shared source, X, a shared source) with three gates along y. The Activ steps down to the input stage's narrower widths under the first gate. The output gates are joined by a poly bar under the X metal, and X_B climbs from its column over the A pad to a contact on the first output gate. The least width is 2.24 um, which rounds up to five sites (2.40 um).
+
+## ebufn_2
+
+| Device | Gate | Drain | Source | W (um) | Fingers |
+|---|---|---|---|---|---|
+| MN0 | A | A_B | VSS | 0.64 | 1 |
+| MP0 | A | A_B | VDD | 1.00 | 1 |
+| MN1 | TE_B | TE | VSS | 0.64 | 1 |
+| MP1 | TE_B | TE | VDD | 1.00 | 1 |
+| MN2, MN4 | A_B | N1, N2 | VSS | 0.74 | 2 |
+| MN3, MN5 | TE | Z | N1, N2 | 0.74 | 2 |
+| MP2, MP4 | A_B | P1, P2 | VDD | 1.12 | 2 |
+| MP3, MP5 | TE_B | Z | P1, P2 | 1.12 | 2 |
+
+The output stack has the kit's drive, two fingers of 0.74 um NMOS and 1.12 um PMOS in each series pair, 1.48 and 2.24 um in all. The A inverter makes A_B with the kit's input sizes and drives the four data gates of the stack, 3.72 um of gate, a fanout of 2.3. The enable inverter has the same size although it drives only the two NMOS enable gates. A strong inverter keeps TE close behind TE_B, so the NMOS half of the stack turns on and off close to the PMOS half, which TE_B drives directly.
+
+The enable devices sit next to Z, and the data devices next to the rails. The two NMOS enable gates are then joined in poly under Z and the two PMOS enable gates over it, so TE has its contact on the right NMOS finger and TE_B on the right PMOS finger. Each column between the rows holds one gate contact, which fits in the 0.75 um left between 0.74 um and 1.12 um fingers. `einvn_1` stacks its TE and TE_B contacts in one column, which needs about 0.92 um between the rows, and its stack is narrower (0.70 and 1.00 um) for that reason. The enable devices next to Z also keep the off-state capacitance of Z low. A_B crosses Z in one Metal2 strap at y = 1.13 to 1.33 um, which the LEF gives as an obstruction over Metal2 tracks 2 to 6. The router reaches A and Z on their own tracks from above the strap. The least width is 4.22 um, which rounds up to nine sites (4.32 um), one site under the kit's ebufn_2.
+
+## Results
+
+The table gives each cell against the kit's at the point that `doc/compare.md` uses (input slew 0.0966 ns, load 0.0234 pF), as the ratio sable8t / kit. The figures come from `make compare` on the Liberty committed with these cells, and `doc/compare.md` holds the full rows.
+
+| Cell | Kit cell | Corner | Area | Delay | Slew | Input cap | Energy |
+|---|---|---|---|---|---|---|---|
+| `sable8t_inv_4` | `sg13g2_inv_4` | typical | 0.889 | 1.13 | 0.98 | 1.04 | 0.967 |
+| `sable8t_inv_4` | `sg13g2_inv_4` | slow | 0.889 | 1.06 | 0.875 | 1.07 | 1.01 |
+| `sable8t_buf_2` | `sg13g2_buf_2` | typical | 0.889 | 0.985 | 0.973 | 0.887 | 0.89 |
+| `sable8t_buf_2` | `sg13g2_buf_2` | slow | 0.889 | 0.988 | 0.999 | 0.914 | 0.912 |
+| `sable8t_ebufn_2` | `sg13g2_ebufn_2` | typical | 0.8 | 1.11 | 1.25 | 1.11 | 1.32 |
+| `sable8t_ebufn_2` | `sg13g2_ebufn_2` | slow | 0.8 | 1.13 | 1.26 | 1.15 | 1.87 |
+
+inv_4 and buf_2 are within 13 % of the kit in delay and slew. ebufn_2 has the kit's load slope, but its delay at this point is about 16 ps longer and its output slew about 20 ps slower at the typical corner. Its switching energy is 1.32 times the kit's at the typical corner and 1.87 times at the slow one, where the kit's own figure falls from 18.1 to 10.3 fJ and sable8t's only from 23.8 to 19.3 fJ. The cause of that difference has not been found.
