@@ -81,7 +81,7 @@ The round limit is two rounds for each rectangle that can change its state, plus
 | `user`, `margin` | rails, NWell and band edges, side margins, pin landings, cell size | 2.6 |
 | `order`, `area` | edge order within a polygon, area rules as lengths | |
 
-A diagonal pair gets an arc only when the two edges lie closer across the pass's axis than the rule, because that axis does not move during the pass. Each polygon edge keeps at least one grid step (5 nm) of length, because the two edges at its ends are held that far apart in the order of the source. An edge of zero length would fall out of every width scan, drift in the next pass and could come back inverted, so a strap that longest-path placement straightens keeps a 5 nm jog instead. Implied arcs are removed twice. The front relation of section 2.3 drops a spacing arc that a path through a neighbouring polygon already implies, and the triangle test of section 3.2.1 drops an arc that a pair of arcs implies. Enclosures are first found while each axis still has the source's loose spacing and every overlap is strict. They are kept through the later passes, and each pass adds the walls that have come to face a cut since, such as the inner corner of an L-shaped wire drawn up to a contact.
+A diagonal pair gets an arc only when the two edges lie closer across the pass's axis than the rule, because that axis does not move during the pass. Each polygon edge keeps at least one grid step (5 nm) of length, because the two edges at its ends are held that far apart in the order of the source. An edge of zero length would fall out of every width scan, drift in the next pass and could come back inverted, so a strap that longest-path placement straightens keeps a 5 nm jog instead. Implied arcs are removed twice. The front relation of section 2.3 drops a spacing arc that a path through a neighbouring polygon already implies, and the triangle test of section 3.2.1 drops an arc that a pair of arcs implies. Enclosures are first found while each axis still has the source's loose spacing. A wall that the source draws flush with its cut is found too, and gets the rule's enclosure like the others. They are kept through the later passes, and each pass adds the walls that have come to face a cut since, such as the inner corner of an L-shaped wire drawn up to a contact.
 
 After the last pass, both graphs are built again on the final layout and every arc and every area rule is checked before the GDS is written. The wide-metal rules are then measured as the kit's deck measures them (see the rule guide, "Wide metal"). The output is written under a temporary name and renamed into place, and a run that stops removes the cell's old GDS and LEF first.
 
