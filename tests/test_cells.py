@@ -109,6 +109,13 @@ def test_ebufn_2_nine_sites(tech, row, rule_table):
     assert built.after["x"][0] == 4220
 
 
+# keep mux4_1 in 19 sites, two under its area goal
+def test_mux4_1_nineteen_sites(tech, row, rule_table):
+    built = build(ROOT / "source" / "mux4_1.toml", tech, row, rule_table)
+    assert built.result.width == 9120
+    assert built.after["x"][0] == 9075
+
+
 def test_edges_on_grid(built):
     for polygon in built.cell.polygons:
         for edge in polygon.edges:

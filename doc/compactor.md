@@ -119,7 +119,7 @@ Every arc of the pass's graph, the fixed size among them, stays a constraint. Th
 | random seed | 1 |
 | limit | 30 s of deterministic time per solve, never wall time |
 
-A status other than OPTIMAL, such as a limit reached or an infeasible or unknown result, stops the run with exit status 1 and names the pass and the status. `tests/test_wirelength.py` builds mux2_1, the largest cell, with one and with eight workers and compares the two GDS files shape by shape.
+A status other than OPTIMAL, such as a limit reached or an infeasible or unknown result, stops the run with exit status 1 and names the pass and the status. `tests/test_wirelength.py` builds mux2_1 with one and with eight workers and compares the two GDS files shape by shape.
 
 The width generator gives an area arc only to boxes and to polygons under twice their area rule, because one longest-path pass cannot halve a polygon. The stage can. On the Z strap of `tests/cases/z_strap.cif` it squeezed the output strap to 0.062 um2 in the first y pass, under M1.d, and the next x pass closed a positive cycle. So, before the stage, each slab run of a polygon at or over twice its area rule is held to at least the fraction 2A / A0 of its length at the least positions (rounded up to 5 nm), where A is the rule and A0 the polygon's area at those positions. Such a polygon keeps twice its rule or more through the pass, and these arcs are differences too.
 
@@ -153,6 +153,7 @@ The same build gives the table below for every cell, in the manner of Table 4.1 
 | `sable8t_einvn_1` | 2.40 | 3 | 320 / 220 | 337 / 209 | 55.316 | 52.659 | 1371.577 | 1354.721 | none |
 | `sable8t_buf_2` | 2.40 | 2 | 431 / 292 | 442 / 259 | 33.181 | 31.939 | 515.097 | 505.719 | none |
 | `sable8t_ebufn_2` | 4.32 | 3 | 687 / 411 | 631 / 368 | 188.475 | 148.629 | 3090.195 | 3049.552 | none |
+| `sable8t_mux4_1` | 9.12 | 3 | 2064 / 878 | 1274 / 759 | 251.251 | 167.119 | 2673.428 | 2354.825 | none |
 | `sable8t_tiehi` | 0.96 | 3 | 140 / 100 | 201 / 116 | 115.146 | 95.720 | 42.923 | 41.086 | none |
 | `sable8t_tielo` | 0.96 | 2 | 145 / 104 | 212 / 119 | 118.365 | 95.029 | 49.991 | 43.924 | none |
 | `sable8t_tap` | 0.96 | 2 | 59 / 45 | 74 / 50 | 2.171 | 2.065 | 5.740 | 4.254 | none |

@@ -45,6 +45,51 @@ The output stack has the kit's drive, two fingers of 0.74 um NMOS and 1.12 um PM
 
 The enable devices sit next to Z, and the data devices next to the rails. The two NMOS enable gates are then joined in poly under Z and the two PMOS enable gates over it, so TE has its contact on the right NMOS finger and TE_B on the right PMOS finger. Each column between the rows holds one gate contact, which fits in the 0.75 um left between 0.74 um and 1.12 um fingers. `einvn_1` stacks its TE and TE_B contacts in one column, which needs about 0.92 um between the rows, and its stack is narrower (0.70 and 1.00 um) for that reason. The enable devices next to Z also keep the off-state capacitance of Z low. A_B crosses Z in one Metal2 strap at y = 1.13 to 1.33 um, which the LEF gives as an obstruction over Metal2 tracks 2 to 6. The router reaches A and Z on their own tracks from above the strap. The least width is 4.22 um, which rounds up to nine sites (4.32 um), one site under the kit's ebufn_2.
 
+## mux4_1
+
+| Device | Gate | Drain | Source | W (um) | Fingers |
+|---|---|---|---|---|---|
+| MN0, MN5 | S0, S1 | S0_B, S1_B | VSS | 0.55 | 1 |
+| MP0, MP5 | S0, S1 | S0_B, S1_B | VDD | 0.84 | 1 |
+| MN1, MN3 | S0_B | M0, M1 | A0, A2 | 0.55 | 1 |
+| MP1, MP3 | S0 | M0, M1 | A0, A2 | 0.84 | 1 |
+| MN2, MN4 | S0 | M0, M1 | A1, A3 | 0.55 | 1 |
+| MP2, MP4 | S0_B | M0, M1 | A1, A3 | 0.84 | 1 |
+| MN6 | S1_B | M | M0 | 0.55 | 1 |
+| MP6 | S1 | M | M0 | 0.84 | 1 |
+| MN7 | S1 | M | M1 | 0.55 | 1 |
+| MP7 | S1_B | M | M1 | 0.84 | 1 |
+| MN8 | M | X_B | VSS | 0.55 | 1 |
+| MP8 | M | X_B | VDD | 0.84 | 1 |
+| MN9 | X_B | X | VSS | 0.74 | 1 |
+| MP9 | X_B | X | VDD | 0.96 | 1 |
+
+The cell is a tree of transmission gates in the manner of mux2_1. S0 picks A0 or A1 onto M0 and A2 or A3 onto M1, S1 picks M0 or M1 onto M, and two inverters drive X from M. Each select has its own inverter. The pass gates are 0.55 um NMOS and 0.84 um PMOS, narrower than mux2_1's 0.64 and 0.96 um, because a data input charges the channels of the two pass gates on its path and the diffusion of the gates beside them. In a schematic simulation at the comparison point, the wider gates loaded A0 with 1.2 fF more and shortened its delay by about 3 ps. The first buffer inverter also loads M, and it has the same widths as the pass gates. The output inverter is mux2_1's, 0.74 um NMOS and 0.96 um PMOS. The kit's has a 1.12 um PMOS, but the M and X_B gate pads sit one above the other between the rows next to the output gate, and that leaves about 1.7 um for the NMOS and PMOS widths together. The compactor refuses 0.74 and 1.12 um there with a positive cycle.
+
+The data inputs are not buffered. Their capacitance is four times the kit's, but the tree is about 60 ps faster from a data input than the kit's mux4_1, which buffers each data input with a clocked inverter. A sable8t inv_1 driving 12 fF instead of 3 fF is about 28 ps slower at the comparison slew, so a path through an inv_1 and this cell is still shorter than the same path through the kit's cell. Inverters on the four data inputs would add eight devices and a stage of delay, and by the widths of the inverters drawn here they would take about 2 um, past the 21 sites of the area goal. The select inputs load less than the kit's. A0 and A1 load about 0.8 fF more than A2 and A3 because M0 crosses most of the cell in Metal2.
+
+| Figure (typical corner, slew 0.0966 ns, load 0.0234 pF) | sable8t_mux4_1 | sg13g2_mux4_1 |
+|---|---|---|
+| A0, A1, A2, A3 capacitance (fF) | 12.02, 11.97, 11.21, 11.06 | 2.78, 2.76, 2.78, 2.84 |
+| S0, S1 capacitance (fF) | 5.12, 4.08 | 8.25, 5.02 |
+| A0 to X rise, fall (ps) | 218.2, 190.5 | 250.3, 271.5 |
+| A3 to X rise, fall (ps) | 215.6, 182.8 | 254.6, 283.0 |
+| S0 to X rise, fall, slowest side state (ps) | 257.5, 234.9 | 294.0, 315.2 |
+| S1 to X rise, fall, slowest side state (ps) | 223.7, 195.5 | 206.9, 220.7 |
+| Area (um2) | 30.643 | 38.102 |
+
+From the left, the cell holds the A0 and A1 pass gates, the S0 inverter, the A2 and A3 pass gates, the S1 inverter, the M0 and M1 pass gates and the buffer. Each pair of pass gates is mux2_1's, with its data inputs crossing in Metal1 and its output taken up in Metal2. The first pair is mirrored, so that its S0 column faces the S0 inverter and A0 runs down the left side of the cell. The S0 inverter sits between the two pairs it drives. One poly strap under the band joins its gate to both S0 columns, and one Metal1 strap between the rows takes S0_B to both S0_B pads. M0 reaches the last pair in Metal2 above the PMOS row, M1 below the NMOS row, and M reaches the buffer between the rows. The least width is 9.075 um, which rounds up to 19 sites (9.12 um), two sites under the kit's mux4_1.
+
+| Pin | Metal2 track | Metal1 row |
+|---|---|---|
+| A0 | 0 | 2 |
+| A1 | 2 | 3 |
+| S0 | 4 | 3 |
+| A3 | 7 | 3 |
+| A2 | 9 | 4 |
+| S1 | 10 | 3 |
+| X | 18 | 3 |
+
 ## Results
 
 The table gives each cell against the kit's at the point that `doc/compare.md` uses (input slew 0.0966 ns, load 0.0234 pF), as the ratio sable8t / kit. The figures come from `make compare` on the Liberty committed with these cells, and `doc/compare.md` holds the full rows.
