@@ -497,7 +497,7 @@ The swap is therefore planted twice:
      - ``make cells``, which must print the message above (the project's own
        check)
    * - ``mux2_1_swap_lvs``
-     - ``tests/faults/mux2_1_swap_labels.py`` swaps the A0 and A1 label texts
+     - ``tests/faults/swap_labels.py`` swaps the A0 and A1 label texts
        in the built GDS of mux2_1, geometry unchanged
      - ``lvs``
    * - ``mux2_1_swap_logic``

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 FAULTS = tomllib.loads((ROOT / "signoff" / "sable8t.toml").read_text())["fault"]
 PATCHED = [fault for fault in FAULTS if "patch" in fault]
 BUILT = [fault for fault in FAULTS if "patch" not in fault]
-SWAP = ROOT / "tests" / "faults" / "mux2_1_swap_labels.py"
+SWAP = ROOT / "tests" / "faults" / "swap_labels.py"
 METAL1_TEXT = (8, 25)
 METAL1_PIN = (8, 2)
 
@@ -27,6 +27,8 @@ def test_faults_listed():
         "mux2_1_swap_source",
         "mux2_1_swap_lvs",
         "mux2_1_swap_logic",
+        "mux4_1_swap_lvs",
+        "mux4_1_swap_logic",
     }
 
 
@@ -74,8 +76,8 @@ def read_labels(path):
     )
 
 
-def swap(path):
-    done = subprocess.run([sys.executable, str(SWAP), str(path)], capture_output=True, text=True, timeout=60)
+def swap(path, *names):
+    done = subprocess.run([sys.executable, str(SWAP), str(path), *names], capture_output=True, text=True, timeout=60)
     print(done.stdout + done.stderr)
     return done
 
@@ -87,7 +89,7 @@ def test_swap_trades_labels(tmp_path):
         (METAL1_PIN, "A1", 1200, 2520),
         (METAL1_TEXT, "VDD", 720, 3360),
     ])
-    done = swap(path)
+    done = swap(path, "A0", "A1")
     assert done.returncode == 0
     assert read_labels(path) == [
         (8, 2, "A0", 1200, 2520),
@@ -106,14 +108,67 @@ def test_swap_trades_labels(tmp_path):
 def test_swap_refuses_missing_label(tmp_path, labels, missing):
     path = write_gds(tmp_path / "case.gds", labels)
     before = path.read_bytes()
-    done = swap(path)
+    done = swap(path, "A0", "A1")
     assert done.returncode != 0
     assert f"no {missing} label" in done.stderr
     assert path.read_bytes() == before
 
 
+# check the mux4_1 swap: A0 and A3 trade names, A1 and A2 stay
+def test_swap_trades_named_pair(tmp_path):
+    path = write_gds(tmp_path / "case.gds", [
+        (METAL1_TEXT, "A0", 240, 840),
+        (METAL1_TEXT, "A1", 1200, 1260),
+        (METAL1_TEXT, "A2", 4560, 1680),
+        (METAL1_TEXT, "A3", 3600, 1260),
+        (METAL1_PIN, "A3", 3600, 1260),
+    ])
+    done = swap(path, "A0", "A3")
+    assert done.returncode == 0
+    assert "1 A0 and 2 A3 labels" in done.stdout
+    assert read_labels(path) == [
+        (8, 2, "A0", 3600, 1260),
+        (8, 25, "A0", 3600, 1260),
+        (8, 25, "A1", 1200, 1260),
+        (8, 25, "A2", 4560, 1680),
+        (8, 25, "A3", 240, 840),
+    ]
+
+
+@pytest.mark.parametrize("names", [(), ("A0",), ("A0", "A3", "A1")], ids=["none", "one", "three"])
+def test_swap_needs_two_names(tmp_path, names):
+    path = write_gds(tmp_path / "case.gds", [(METAL1_TEXT, "A0", 240, 840), (METAL1_TEXT, "A3", 3600, 1260)])
+    before = path.read_bytes()
+    done = swap(path, *names)
+    assert done.returncode != 0
+    assert "usage" in done.stderr
+    assert path.read_bytes() == before
+
+
+def test_swap_refuses_one_name_twice(tmp_path):
+    path = write_gds(tmp_path / "case.gds", [(METAL1_TEXT, "A0", 240, 840)])
+    before = path.read_bytes()
+    done = swap(path, "A0", "A0")
+    assert done.returncode != 0
+    assert "two different label names" in done.stderr
+    assert path.read_bytes() == before
+
+
+# check that each swap fault names two ports of its own cell in the configuration
+@pytest.mark.parametrize("fault", [fault for fault in BUILT if "swap_labels.py" in fault["build"]], ids=lambda fault: fault["name"])
+def test_swap_names_ports_of_its_cell(fault):
+    words = shlex.split(fault["build"])
+    gds, first, second = words[words.index("tests/faults/swap_labels.py") + 1:]
+    cell = Path(gds).stem
+    ports = {entry["name"]: entry["ports"].split() for entry in tomllib.loads((ROOT / "signoff" / "sable8t.toml").read_text())["cell"]}
+    print(f"{fault['name']}: {first} and {second} of {cell}")
+    assert fault["name"].startswith(cell.removeprefix("sable8t_") + "_swap_")
+    assert {first, second} <= set(ports[cell])
+    assert first != second
+
+
 def test_swap_refuses_missing_file(tmp_path):
-    done = swap(tmp_path / "absent.gds")
+    done = swap(tmp_path / "absent.gds", "A0", "A1")
     assert done.returncode != 0
     assert "no such file" in done.stderr
 
@@ -121,7 +176,7 @@ def test_swap_refuses_missing_file(tmp_path):
 def test_swap_refuses_garbled_file(tmp_path):
     path = tmp_path / "garbled.gds"
     path.write_bytes(b"\x00\x06\x00\x02\x02\x58garbled")
-    done = swap(path)
+    done = swap(path, "A0", "A1")
     assert done.returncode != 0
     assert "unreadable" in done.stderr
 

@@ -67,7 +67,7 @@ make test
 
 This builds the cells, extracts and characterises them, routes the block, runs pytest and then `signoff run signoff/sable8t.toml`, printing the time of each stage. `.ci/run` installs the Debian packages it needs and calls the same command.
 
-The run also plants six faults in copies of the project, from the deliberate test bugs in `tests/faults/`.
+The run also plants eight faults in copies of the project, from the deliberate test bugs in `tests/faults/`.
 
 | Fault | What is planted | Must fail |
 |---|---|---|
@@ -76,6 +76,7 @@ The run also plants six faults in copies of the project, from the deliberate tes
 | `contact_enclosure` | the compactor halves the Cnt.c enclosure | `drc` |
 | `mux2_1_swap_source` | A0 and A1 of mux2_1 swapped in its source and settings | `make cells`, by the compactor's source check |
 | `mux2_1_swap_lvs`, `mux2_1_swap_logic` | A0 and A1 label texts swapped in the built GDS of mux2_1 | `lvs`, `logic` |
+| `mux4_1_swap_lvs`, `mux4_1_swap_logic` | A0 and A3 label texts swapped in the built GDS of mux4_1 | `lvs`, `logic` |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means the library is signed off. A failing check whose item stands in `signoff/pending` makes the run end `SIGNOFF OPEN` instead. The cells, figures and faults of the mission that are not built yet also stand there as rows of the project's own, which `signoff run` does not judge, so a run can end `SIGNOFF PASS` while they are open. CI prints the list, and no release is cut while it holds a row.
 
