@@ -66,7 +66,7 @@ The enable devices sit next to Z, and the data devices next to the rails. The tw
 
 The cell is a tree of transmission gates in the manner of mux2_1. S0 picks A0 or A1 onto M0 and A2 or A3 onto M1, S1 picks M0 or M1 onto M, and two inverters drive X from M. Each select has its own inverter. The pass gates are 0.55 um NMOS and 0.84 um PMOS, narrower than mux2_1's 0.64 and 0.96 um, because a data input charges the channels of the two pass gates on its path and the diffusion of the gates beside them. In a schematic simulation at the comparison point, the wider gates loaded A0 with 1.2 fF more and shortened its delay by about 3 ps. The first buffer inverter also loads M, and it has the same widths as the pass gates. The output inverter is mux2_1's, 0.74 um NMOS and 0.96 um PMOS. The kit's has a 1.12 um PMOS, but the M and X_B gate pads sit one above the other between the rows next to the output gate, and that leaves about 1.7 um for the NMOS and PMOS widths together. The compactor refuses 0.74 and 1.12 um there with a positive cycle.
 
-The data inputs are not buffered. Their capacitance is four times the kit's, but the tree is about 60 ps faster from a data input than the kit's mux4_1, which buffers each data input with a clocked inverter. A sable8t inv_1 driving 12 fF instead of 3 fF is about 28 ps slower at the comparison slew, so a path through an inv_1 and this cell is still shorter than the same path through the kit's cell. Inverters on the four data inputs would add eight devices and a stage of delay, and by the widths of the inverters drawn here they would take about 2 um, past the 21 sites of the area goal. The select inputs load less than the kit's. A0 and A1 load about 0.8 fF more than A2 and A3 because M0 crosses most of the cell in Metal2.
+The data inputs are not buffered. The Liberty capacitance of a data input, the mean over its arcs, is that of a selected input, about four times the kit's. A deselected input drives only the diffusion of its off pass gates, 1.7 to 2.1 fF in the sign-off's `arcs` check. The tree is, however, about 60 ps faster from a data input than the kit's mux4_1, which buffers each data input with a clocked inverter. A sable8t inv_1 driving 12 fF instead of 3 fF is about 28 ps slower at the comparison slew, so a path through an inv_1 and this cell is still shorter than the same path through the kit's cell. Inverters on the four data inputs would add eight devices and a stage of delay, and by the widths of the inverters drawn here they would take about 2 um, past the 21 sites of the area goal. The select inputs load less than the kit's. A0 and A1 load about 0.8 fF more than A2 and A3 because M0 crosses most of the cell in Metal2.
 
 | Figure (typical corner, slew 0.0966 ns, load 0.0234 pF) | sable8t_mux4_1 | sg13g2_mux4_1 |
 |---|---|---|
