@@ -109,6 +109,13 @@ def test_ebufn_2_nine_sites(tech, row, rule_table):
     assert built.after["x"][0] == 4220
 
 
+# keep mux2_2 in eleven sites, its area goal
+def test_mux2_2_eleven_sites(tech, row, rule_table):
+    built = build(ROOT / "source" / "mux2_2.toml", tech, row, rule_table)
+    assert built.result.width == 5280
+    assert built.after["x"][0] == 5210
+
+
 def test_edges_on_grid(built):
     for polygon in built.cell.polygons:
         for edge in polygon.edges:

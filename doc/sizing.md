@@ -45,6 +45,27 @@ The output stack has the kit's drive, two fingers of 0.74 um NMOS and 1.12 um PM
 
 The enable devices sit next to Z, and the data devices next to the rails. The two NMOS enable gates are then joined in poly under Z and the two PMOS enable gates over it, so TE has its contact on the right NMOS finger and TE_B on the right PMOS finger. Each column between the rows holds one gate contact, which fits in the 0.75 um left between 0.74 um and 1.12 um fingers. `einvn_1` stacks its TE and TE_B contacts in one column, which needs about 0.92 um between the rows, and its stack is narrower (0.70 and 1.00 um) for that reason. The enable devices next to Z also keep the off-state capacitance of Z low. A_B crosses Z in one Metal2 strap at y = 1.13 to 1.33 um, which the LEF gives as an obstruction over Metal2 tracks 2 to 6. The router reaches A and Z on their own tracks from above the strap. The least width is 4.22 um, which rounds up to nine sites (4.32 um), one site under the kit's ebufn_2.
 
+## mux2_2
+
+| Device | Gate | Drain | Source | W (um) | Fingers |
+|---|---|---|---|---|---|
+| MN0 | S | S_B | VSS | 0.55 | 1 |
+| MP0 | S | S_B | VDD | 0.84 | 1 |
+| MN1 | A0 | N1 | VSS | 0.64 | 1 |
+| MN2 | S_B | X_B | N1 | 0.64 | 1 |
+| MP1 | A0 | P1 | VDD | 0.96 | 1 |
+| MP2 | S | X_B | P1 | 0.96 | 1 |
+| MN3 | A1 | N2 | VSS | 0.64 | 1 |
+| MN4 | S | X_B | N2 | 0.64 | 1 |
+| MP3 | A1 | P2 | VDD | 0.96 | 1 |
+| MP4 | S_B | X_B | P2 | 0.96 | 1 |
+| MN5, MN6 | X_B | X | VSS | 0.74 | 2 |
+| MP5, MP6 | X_B | X | VDD | 1.12 | 2 |
+
+The output stage has the kit's drive, two fingers of 0.74 um NMOS and 1.12 um PMOS, 1.48 and 2.24 um in all. mux2_1 takes A0 and A1 on the diffusion of its transmission gates, so a driver of A0 charges node M and the gate of the first buffer inverter through them, 8.25 fF at the typical corner. mux2_2 buffers its data inputs instead. Each data input drives a clocked inverter onto X_B. This is an inverter followed by a transmission gate, with the node between them kept apart in the NMOS and in the PMOS, so that each half is a series pair. The data device sits next to the rail and the select device next to X_B. X_B is the inverted mux, so the output stage is a single inverter. The stacks have the sizes of mux2_1's transmission gates, 0.64 um and 0.96 um, and the select inverter keeps mux2_1's 0.55 um and 0.84 um. A0 then carries 2.55 fF at the typical corner, against 2.77 fF on the kit's mux2_2. Joining the middle nodes would need a Metal1 strap between the rows in each stack, and in the A0 stack the S_B strap runs across that column.
+
+One diffusion runs the width of the cell, from the S_B column of the select inverter through a shared rail column, the A0 stack, the X_B column and the A1 stack to a second rail column and the two output fingers on either side of X. The two select devices of one clocked inverter take opposite selects, so the select gates are split between the rows. S_B runs in poly from the left NMOS select gate across the X_B column to the right PMOS select gate, and S crosses it in Metal1 from a pad on the left PMOS select gate to a pad on the right NMOS select gate. The right PMOS select gate stands left of its NMOS gate, so that the pad has room beside it. S reaches the left PMOS select gate by a poly strap over the PMOS of the A0 stack, and S_B comes from the select inverter in a Metal1 strap under the S and A0 pads. X_B climbs its column in Metal2 and runs over the NMOS to the pad of the output gates, at y = 0.665 to 0.955 um, which the LEF gives as an obstruction over Metal2 tracks 4 to 8. The router reaches A1 on track 7 from above it. The least width is 5.21 um, which rounds up to eleven sites (5.28 um), the width of the kit's mux2_2.
+
 ## Results
 
 The table gives each cell against the kit's at the point that `doc/compare.md` uses (input slew 0.0966 ns, load 0.0234 pF), as the ratio sable8t / kit. The figures come from `make compare` on the Liberty committed with these cells, and `doc/compare.md` holds the full rows.
