@@ -7,9 +7,9 @@ export PLATFORM = sable8t
 export SYNTH_NETLIST_FILES = $(BLOCK_DIR)/sable8t_block.v
 export SDC_FILE = $(BLOCK_DIR)/constraint.sdc
 
-# Core: 73 sites by 10 rows, its corner on a multiple of the site; room for the ring
-export DIE_AREA = 0 0 71.52 67.20
-export CORE_AREA = 18.24 16.80 53.28 50.40
+# Core: 80 sites by 12 rows, its corner on a multiple of the site; room for the ring
+export DIE_AREA = 0 0 74.88 73.92
+export CORE_AREA = 18.24 16.80 56.64 57.12
 
 # Keep the bus, its drivers and the enable buffers from repair and buffering
 export PRE_FLOORPLAN_TCL = $(BLOCK_DIR)/keep.tcl

@@ -5,9 +5,9 @@ foreach net [get_nets bus*] {
   set_dont_touch $net
 }
 
-# keep the enable buffers
+# keep the enable and bypass buffers
 # The floorplan's remove_buffers takes out every buffer of the netlist, and the
 # block's buf_2 drivers are meant. A buffer on a net marked do not touch stays.
-foreach net [get_nets en_b*] {
+foreach net [concat [get_nets en_b*] [get_nets byp_x]] {
   set_dont_touch $net
 }

@@ -24,6 +24,8 @@ PAIRS = [
     ("sable8t_inv_4", "sg13g2_inv_4", ("A", "Y")),
     ("sable8t_buf_2", "sg13g2_buf_2", ("A", "X")),
     ("sable8t_ebufn_2", "sg13g2_ebufn_2", ("A", "Z")),
+    ("sable8t_mux2_2", "sg13g2_mux2_2", ("A0", "X")),
+    ("sable8t_mux4_1", "sg13g2_mux4_1", ("A0", "X")),
 ]
 SLEW_INDEX = 1
 LOAD_INDEX = 1

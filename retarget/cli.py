@@ -59,6 +59,7 @@ def run_cell(path, args, tech, row, rule_list, classes):
         ],
         "passes": [vars(item) for item in result.passes],
         "seconds": round(time.monotonic() - started, 2),
+        "stage_seconds": {stage: round(value, 3) for stage, value in result.seconds.items()},
     }
     args.report.mkdir(parents=True, exist_ok=True)
     (args.report / f"{settings.cell}.json").write_text(json.dumps(record, indent=1) + "\n")

@@ -181,7 +181,7 @@ def test_layer_map_must_be_one(tmp_path):
         make_platform.layer_map("<technology/>", tmp_path / "x.map")
 
 
-# simulate the netlist on the committed models in all three modes
+# simulate the netlist on the committed models in all three modes, through the bus and past it
 def test_block_function(tmp_path):
     assert shutil.which("iverilog") and shutil.which("vvp"), "iverilog and vvp must be on PATH"
     cells = sorted(make_netlist.cells_used((ROOT / "block/sable8t_block.v").read_text()))
@@ -192,16 +192,17 @@ def test_block_function(tmp_path):
     bench.write_text("\n".join([
         "`timescale 1ns / 1ps",
         "module bench;",
-        "  reg [7:0] d; reg [2:0] sh; reg [2:0] oe_b; wire [7:0] y;",
-        "  integer value, shift, mode;",
-        "  sable8t_block dut (.d(d), .sh(sh), .oe_b(oe_b), .y(y));",
+        "  reg [7:0] d; reg [2:0] sh; reg [2:0] oe_b; reg byp; wire [7:0] y;",
+        "  integer value, shift, mode, past;",
+        "  sable8t_block dut (.d(d), .sh(sh), .oe_b(oe_b), .byp(byp), .y(y));",
         "  initial begin",
         "    for (value = 0; value < 256; value = value + 37)",
         "      for (shift = 0; shift < 8; shift = shift + 1)",
-        "        for (mode = 0; mode < 3; mode = mode + 1) begin",
-        "          d = value; sh = shift; oe_b = ~(3'b1 << mode);",
-        "          #5 $display(\"Y %0d %0d %0d %0d\", mode, value, shift, y);",
-        "        end",
+        "        for (mode = 0; mode < 3; mode = mode + 1)",
+        "          for (past = 0; past < 2; past = past + 1) begin",
+        "            d = value; sh = shift; oe_b = ~(3'b1 << mode); byp = past;",
+        "            #5 $display(\"Y %0d %0d %0d %0d %0d\", mode, past, value, shift, y);",
+        "          end",
         "    $finish;",
         "  end",
         "endmodule",
@@ -212,10 +213,10 @@ def test_block_function(tmp_path):
     printed = subprocess.run(["vvp", "-n", str(compiled)], check=True, capture_output=True, text=True, timeout=60).stdout
     rows = [tuple(map(int, line.split()[1:])) for line in printed.splitlines() if line.startswith("Y ")]
     print(f"{len(rows)} vectors simulated")
-    assert len(rows) == 7 * 8 * 3
+    assert len(rows) == 7 * 8 * 3 * 2
 
     # compare with the block's table
-    for mode, value, shift, y in rows:
+    for mode, past, value, shift, y in rows:
         rotated = ((value >> shift) | (value << (8 - shift))) & 0xFF
-        expected = (rotated, value, make_netlist.CONSTANT)[mode]
-        assert y == expected, f"oe_b mode {mode}, d {value:#04x}, sh {shift}: y {y:#04x}, expected {expected:#04x}"
+        expected = rotated if past else (rotated, value, make_netlist.CONSTANT)[mode]
+        assert y == expected, f"oe_b mode {mode}, byp {past}, d {value:#04x}, sh {shift}: y {y:#04x}, expected {expected:#04x}"

@@ -1,5 +1,6 @@
 """retarget command tests."""
 
+import json
 import re
 import shutil
 import subprocess
@@ -171,6 +172,13 @@ def test_same_gds_geometry_twice(two_builds):
 def test_build_writes_report(two_builds):
     report = two_builds[0] / "report" / "sable8t_inv_1.json"
     assert '"width_nm": 1440' in report.read_text()
+
+    # give the seconds of each compaction stage, within the cell's own time
+    record = json.loads(report.read_text())
+    print("stage seconds:", record["stage_seconds"])
+    assert list(record["stage_seconds"]) == ["generate", "trim", "solve", "verify"]
+    assert all(value >= 0 for value in record["stage_seconds"].values())
+    assert sum(record["stage_seconds"].values()) <= record["seconds"]
 
 
 # stop two straps that must both be wide and cannot keep the wide space

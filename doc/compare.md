@@ -17,6 +17,8 @@ Each sable8t cell is set against the kit's nearest cell at both corners. A table
 | `sable8t_inv_4` | `sg13g2_inv_4` | A to Y | 9.677 / 10.89 (0.889) | 0.06034 / 0.05347 (1.13) | 0.03976 / 0.04058 (0.98) | 11.72 / 11.22 (1.04) | 232 / 251.9 (0.921) | 10.25 / 10.6 (0.967) |
 | `sable8t_buf_2` | `sg13g2_buf_2` | A to X | 8.064 / 9.072 (0.889) | 0.1262 / 0.1282 (0.985) | 0.05376 / 0.05526 (0.973) | 2.322 / 2.619 (0.887) | 154.1 / 181.5 (0.849) | 17.29 / 19.43 (0.89) |
 | `sable8t_ebufn_2` | `sg13g2_ebufn_2` | A to Z | 14.52 / 18.14 (0.8) | 0.162 / 0.1456 (1.11) | 0.09749 / 0.07785 (1.25) | 2.908 / 2.617 (1.11) | 204.2 / 236.4 (0.864) | 23.79 / 18.06 (1.32) |
+| `sable8t_mux2_2` | `sg13g2_mux2_2` | A0 to X | 17.74 / 19.96 (0.889) | 0.1689 / 0.1799 (0.939) | 0.06213 / 0.06661 (0.933) | 2.548 / 2.772 (0.919) | 259.1 / 309.3 (0.838) | 22.03 / 25.23 (0.873) |
+| `sable8t_mux4_1` | `sg13g2_mux4_1` | A0 to X | 30.64 / 38.1 (0.804) | 0.2043 / 0.2609 (0.783) | 0.09822 / 0.1057 (0.929) | 12.02 / 2.782 (4.32) | 312.7 / 465 (0.672) | 10.18 / 30.96 (0.329) |
 
 ## slow_1p08V_125C
 
@@ -31,7 +33,9 @@ Each sable8t cell is set against the kit's nearest cell at both corners. A table
 | `sable8t_inv_4` | `sg13g2_inv_4` | A to Y | 9.677 / 10.89 (0.889) | 0.07844 / 0.07385 (1.06) | 0.04814 / 0.05503 (0.875) | 11.25 / 10.55 (1.07) | 1214 / 1226 (0.99) | 8.317 / 8.265 (1.01) |
 | `sable8t_buf_2` | `sg13g2_buf_2` | A to X | 8.064 / 9.072 (0.889) | 0.179 / 0.1813 (0.988) | 0.08528 / 0.08539 (0.999) | 2.243 / 2.453 (0.914) | 802.1 / 882.3 (0.909) | 14.08 / 15.44 (0.912) |
 | `sable8t_ebufn_2` | `sg13g2_ebufn_2` | A to Z | 14.52 / 18.14 (0.8) | 0.2377 / 0.2108 (1.13) | 0.1548 / 0.1232 (1.26) | 2.804 / 2.444 (1.15) | 986.4 / 932 (1.06) | 19.28 / 10.29 (1.87) |
+| `sable8t_mux2_2` | `sg13g2_mux2_2` | A0 to X | 17.74 / 19.96 (0.889) | 0.2545 / 0.2607 (0.976) | 0.09848 / 0.1038 (0.949) | 2.45 / 2.597 (0.944) | 1340 / 1363 (0.983) | 17.85 / 19.13 (0.933) |
+| `sable8t_mux4_1` | `sg13g2_mux4_1` | A0 to X | 30.64 / 38.1 (0.804) | 0.309 / 0.3964 (0.779) | 0.1563 / 0.1666 (0.938) | 12.05 / 2.561 (4.7) | 2013 / 2354 (0.855) | 8.24 / 24.47 (0.337) |
 
 The tap (`sable8t_tap`) is not listed, because the kit has no well-tap cell.
 
-Delay, slew and energy are read at the second input slew and the second load of the sable8t cell's own cell_rise table (index 1, 1, counting from 0), which is 0.0966 ns and 0.0234 pF for every cell. The tables of `sg13g2_einvn_2`, `sg13g2_inv_4`, `sg13g2_buf_2`, `sg13g2_ebufn_2` have a different grid that lacks this point, so their figures are interpolated bilinearly. A figure of none is one that the cell does not have, or a ratio to a kit figure of zero.
+Delay, slew and energy are read at the second input slew and the second load of the sable8t cell's own cell_rise table (index 1, 1, counting from 0), which is 0.0966 ns and 0.0234 pF for every cell. The tables of `sg13g2_einvn_2`, `sg13g2_inv_4`, `sg13g2_buf_2`, `sg13g2_ebufn_2`, `sg13g2_mux2_2` have a different grid that lacks this point, so their figures are interpolated bilinearly. A figure of none is one that the cell does not have, or a ratio to a kit figure of zero.
