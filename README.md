@@ -4,7 +4,7 @@ sable-retarget migrates standard cells into IHP SG13G2 by layout compaction, in 
 
 ## Cells
 
-The library holds the central cells of the first use case and the three driving cells of the second. Each passes sign-off's `drc`, `abutment`, `lvs`, `pex`, `lef`, `original`, `logic`, `liberty` and `arcs` checks and meets its area goal, which is the area of the kit's cell of the same function. Widths, areas and wiring capacitances are the figures of `signoff run signoff/sable8t.toml` on the landing that added the wide-metal states, and for inv_4, buf_2 and ebufn_2 at commit eea9278. `doc/sizing.md` gives the sizes of the driving cells and why.
+The library holds the central cells of the first use case and the five cells of the second. Each passes sign-off's `drc`, `abutment`, `lvs`, `pex`, `lef`, `original`, `logic`, `liberty` and `arcs` checks and meets its area goal, which is the area of the kit's cell of the same function. Widths, areas and wiring capacitances are the figures of `signoff run signoff/sable8t.toml` on the landing that added the wide-metal states, for inv_4, buf_2 and ebufn_2 at commit eea9278, and for mux2_2 and mux4_1 at commit ae36362. `doc/sizing.md` gives the sizes of the cells of the second use case and why.
 
 | Cell | Function | Ports | Width (um) | Area (um2) | Goal (um2) | Wiring (fF) |
 |---|---|---|---|---|---|---|
@@ -14,6 +14,8 @@ The library holds the central cells of the first use case and the three driving 
 | `sable8t_inv_4` | Y = !A, four fingers | A Y | 2.88 | 9.677 | 9.677 | 2.039 |
 | `sable8t_buf_2` | X = A, an inverter into a two-finger inverter | A X | 2.40 | 8.064 | 8.064 | 1.777 |
 | `sable8t_ebufn_2` | Z = A while TE_B is low, high impedance otherwise, two-finger output stack | A TE_B Z | 4.32 | 14.515 | 16.128 | 3.259 |
+| `sable8t_mux2_2` | X = S ? A1 : A0, a clocked inverter on each data input and a two-finger output inverter | A0 A1 S X | 5.28 | 17.741 | 17.741 | 3.929 |
+| `sable8t_mux4_1` | X = A0 to A3 picked by S1 S0, a tree of transmission gates with a select inverter each and an output buffer | A0 A1 A2 A3 S0 S1 X | 9.12 | 30.643 | 33.869 | 9.378 |
 | `sable8t_tiehi` | L_HI tied high through a PMOS | L_HI | 0.96 | 3.226 | 6.452 | 0.585 |
 | `sable8t_tielo` | L_LO tied low through an NMOS | L_LO | 0.96 | 3.226 | 6.452 | 0.617 |
 | `sable8t_tap` | NWell and substrate ties | | 0.96 | 3.226 | 3.226 | 0.109 |
@@ -72,7 +74,7 @@ The run also plants eight faults in copies of the project, from the deliberate t
 | Fault | What is planted | Must fail |
 |---|---|---|
 | `committed_lef` | a committed LEF that differs from the built one | `rebuilt` |
-| `diagonal_shadow` | the compactor drops the diagonal-shadow spacing arcs; every cell is rebuilt with it but ebufn_2, which the compactor then refuses with a positive cycle | `drc` |
+| `diagonal_shadow` | the compactor drops the diagonal-shadow spacing arcs; every cell is rebuilt with it but ebufn_2 and mux2_2, which the compactor then refuses with a positive cycle | `drc` |
 | `contact_enclosure` | the compactor halves the Cnt.c enclosure | `drc` |
 | `mux2_1_swap_source` | A0 and A1 of mux2_1 swapped in its source and settings | `make cells`, by the compactor's source check |
 | `mux2_1_swap_lvs`, `mux2_1_swap_logic` | A0 and A1 label texts swapped in the built GDS of mux2_1 | `lvs`, `logic` |

@@ -1,14 +1,15 @@
 # Routed block
 
-The block proves the library in a placed and routed design. It is an 8-bit right rotator of three `mux2_1` stages whose result shares a tri-state bus with two other sources. Each bus bit has three drivers with one-hot, active-low enables: two `einvn_1` for the rotator and the data as given, and one `ebufn_2` for the constant. Each enable comes from a primary input through a `buf_2`, which drives the eight drivers of its source. Each shift select goes through an `inv_1` and then an `inv_4`, which drives the select pins of the eight multiplexers of its stage. An `inv_1` drives each output from the bus, and tie cells give the constant source its value. The flow adds the well taps and fills every empty site with `fill_1`.
+The block proves the library in a placed and routed design. It is an 8-bit right rotator whose result shares a tri-state bus with two other sources. A `mux2_1` stage rotates by one place, and a `mux4_1` stage then rotates by 0, 2, 4 or 6. Each bus bit has three drivers with one-hot, active-low enables: two `einvn_1` for the rotator and the data as given, and one `ebufn_2` for the constant. An `inv_1` takes each bit off the bus, and a `mux2_2` drives each output pin at the die's edge, from the bus or, when `byp` is high, straight from the rotator. Each enable and `byp` come from a primary input through a `buf_2`, which drives the eight pins of its net. Each shift select goes through an `inv_1` and then an `inv_4`, which drives the select pins of the eight multiplexers of its stage. Each rotator bit of the first stage feeds four `mux4_1` inputs up to six bits apart. Tie cells give the constant source its value. The flow adds the well taps and fills every empty site with `fill_1`.
 
-| `oe_b` | `y` |
-|---|---|
-| 110 | `d` rotated right by `sh` places, `y[i] = d[(i + sh) mod 8]` |
-| 101 | `d` as given |
-| 011 | 8'hA5 |
+| `byp` | `oe_b` | `y` |
+|---|---|---|
+| 0 | 110 | `d` rotated right by `sh` places, `y[i] = d[(i + sh) mod 8]` |
+| 0 | 101 | `d` as given |
+| 0 | 011 | 8'hA5 |
+| 1 | any | `d` rotated right by `sh` places, past the bus |
 
-Only one enable may be low at a time. With all three high the bus floats, because the library has no bus keeper, and `y` is undefined.
+Only one enable may be low at a time. With all three high the bus floats, because the library has no bus keeper, and `y` is undefined unless `byp` is high.
 
 ## Ports
 
@@ -17,7 +18,8 @@ Only one enable may be low at a time. With all three high the bus floats, becaus
 | `d` | input | 8 | data |
 | `sh` | input | 3 | rotate distance |
 | `oe_b` | input | 3 | bus enables, active low: rotator, data as given, constant |
-| `y` | output | 8 | the bus, inverted back to true sense |
+| `byp` | input | 1 | takes `y` from the rotator past the bus |
+| `y` | output | 8 | the bus in true sense, or the rotator past it |
 
 ## Running it
 
@@ -49,7 +51,7 @@ The block has no register, and the netlist chooses every driver. Four hooks in `
 
 | Hook | Step | What it does |
 |---|---|---|
-| `keep.tcl` | before the floorplan | marks the bus nets and the buffered enables do not touch; the floorplan's `remove_buffers` would otherwise take out the `buf_2` drivers |
+| `keep.tcl` | before the floorplan | marks the bus nets and the buffered enables and bypass do not touch; the floorplan's `remove_buffers` would otherwise take out the `buf_2` drivers |
 | `keep_drivers.tcl` | after the power grid | marks the bus drivers do not touch; earlier they would be left out of `global_connect` |
 | `no_buffer.tcl` | before resizing | replaces `repair_design` with a count of slew and capacitance violations against Liberty's limits, and stops the flow on any |
 | `no_clock_tree.tcl` | before CTS | replaces clock tree synthesis with a check that every clock is virtual, both in STA and in the block's own SDC, and stops the flow otherwise; the SDC is `SDC_FILE`, which `KEEP_VARS` keeps past synthesis |
@@ -58,34 +60,36 @@ Timing-driven placement and the repair after global routing are off for the same
 
 ## Results
 
-These figures come from `make block` at commit eea9278 on 2026-12-20 (OpenROAD 26Q2, 8 cores), read from the routed DEF and the ORFS logs and reports.
+These figures come from `make block` at commit ae36362 on 2026-12-20 (OpenROAD 26Q2, 8 cores), read from the routed DEF and the ORFS logs and reports.
 
 | Cell | Instances |
 |---|---|
-| `sable8t_mux2_1` | 24 |
+| `sable8t_mux2_1` | 8 |
+| `sable8t_mux4_1` | 8 |
+| `sable8t_mux2_2` | 8 |
 | `sable8t_einvn_1` | 16 |
 | `sable8t_ebufn_2` | 8 |
 | `sable8t_inv_1` | 11 |
 | `sable8t_inv_4` | 3 |
-| `sable8t_buf_2` | 3 |
+| `sable8t_buf_2` | 4 |
 | `sable8t_tiehi` | 4 |
 | `sable8t_tielo` | 4 |
-| `sable8t_tap` | 12 |
-| `sable8t_fill_1` | 256 |
+| `sable8t_tap` | 14 |
+| `sable8t_fill_1` | 381 |
 
 The flow's tie repair splits the netlist's one `tiehi` and one `tielo` into one for each load.
 
 | Figure | Value |
 |---|---|
-| Die | 71.52 x 67.20 um |
-| Core | 35.04 x 33.60 um (73 sites by 10 rows), 1177 um2 |
-| Cell area before fill | 764 um2, 65 % of the core |
-| Wire length | 1325 um |
+| Die | 74.88 x 73.92 um |
+| Core | 38.40 x 40.32 um (80 sites by 12 rows), 1548 um2 |
+| Cell area before fill | 934 um2, 60 % of the core |
+| Wire length | 1691 um |
 | Detailed-route violations | 0 |
 | Pins without access | 0 |
 | Antenna violations (`check_antennas`) | 0 nets |
-| Worst slack at typ_1p20V_25C | 0.50 ns of the 1.2 ns budget |
+| Worst slack at typ_1p20V_25C | 0.31 ns of the 1.2 ns budget |
 
-`signoff run` judges the routed GDS in its `routed` check: every row cell is in the block as now drawn, the kit's KLayout DRC finds nothing, and the block's 512 transistors match the database's netlist over the cells' schematics. Timing, antennas and density are not judged there. No net of this block is long enough to need antenna repair, so that case stays open in `signoff/pending`.
+`signoff run` judges the routed GDS in its `routed` check: every row cell is in the block as now drawn, the kit's KLayout DRC finds nothing, and the block's 630 transistors match the database's netlist over the cells' schematics. Timing, antennas and density are not judged there. No net of this block is long enough to need antenna repair, so that case stays open in `signoff/pending`.
 
-`tests/test_block.py` simulates the netlist on the committed Verilog models in all three enable states, for seven data values and every shift.
+`tests/test_block.py` simulates the netlist on the committed Verilog models in all three enable states with `byp` low and high, for seven data values and every shift.

@@ -160,6 +160,19 @@ The same build gives the table below for every cell, in the manner of Table 4.1 
 | `sable8t_tap` | 0.96 | 2 | 59 / 45 | 74 / 50 | 2.171 | 2.065 | 5.740 | 4.254 | none |
 | `sable8t_fill_1` | 0.48 | 2 | 21 / 21 | 22 / 17 | 0.240 | 0.240 | 0.202 | 0.202 | none |
 
+mux4_1 is the largest source of the library: 99 shapes, 93 merged polygons and 267 nodes in each graph. `make cells` at commit ae36362 gives the report below. The first round holds most of the work. The x pass moves 264 edges and the y pass 267. The second round moves 103 edges in x and 1 in y, and the third moves none. One of the rounds is a descent, which changes no state and lowers the wire cost below every earlier round, and which the round limit does not count. No rectangle leaves its first wide-metal state.
+
+| Round | Axis | Arcs before | Front relation | Triangle test | Arcs after | Edges moved |
+|---|---|---|---|---|---|---|
+| 1 | x | 2064 | 949 | 237 | 878 | 264 |
+| 1 | y | 1274 | 102 | 413 | 759 | 267 |
+| 2 | x | 2184 | 1035 | 256 | 893 | 103 |
+| 2 | y | 1276 | 102 | 415 | 759 | 1 |
+| 3 | x | 2184 | 1035 | 256 | 893 | 0 |
+| 3 | y | 1276 | 102 | 415 | 759 | 0 |
+
+Over all passes, generation took 0.244 s, trimming 0.030 s, solving 0.803 s and the check of the result 0.077 s, in a cell time of 1.28 s (the report's `stage_seconds` and `seconds`, on the development machine with eight cores busy with other runs).
+
 ## Run time
 
 The spacing generator looks only at pairs that can take an arc. A far edge must lie ahead of the near edge along the pass's axis, and within the largest spacing or wide-metal rule of that pair of layers across it, so a sweep over the edges' spans finds the candidates. Along the axis there is no bound, because two facing edges with overlapping spans take a `space` arc at any depth before trimming. The enclosure generator looks only at polygons whose boxes overlap and at pairs it remembers from earlier passes. Both add the same arcs in the same order as a search over every pair (`tests/test_sweep.py` keeps that search as its reference and compares every graph of a whole compaction). The two trims search each test from the side with fewer arcs and remove exactly what they removed before (`tests/test_trim.py`).

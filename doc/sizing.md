@@ -1,6 +1,6 @@
-# Sizing the driving cells
+# Sizing the drivers and multiplexers
 
-The driving cells of sable8t take their drive from the kit's cell of the same function and their shape from the row. A transistor's width runs up the 3.36 um row, so one finger can be at most 0.89 um (NMOS) or 1.125 um (PMOS), and a gate that runs from the NMOS up to the PMOS holds at most 2.015 um of both together (see `doc/row.md`, "Transistor budget"). A stronger device is drawn as parallel fingers. Each finger is its own transistor in the settings and in the schematic, because the compactor's source check compares single-finger devices, and sign-off's LVS merges the parallel fingers before it compares sizes.
+The drivers and multiplexers of sable8t (inv_4, buf_2, ebufn_2, mux2_2 and mux4_1) take their drive from the kit's cell of the same function and their shape from the row. A transistor's width runs up the 3.36 um row, so one finger can be at most 0.89 um (NMOS) or 1.125 um (PMOS), and a gate that runs from the NMOS up to the PMOS holds at most 2.015 um of both together (see `doc/row.md`, "Transistor budget"). A stronger device is drawn as parallel fingers. Each finger is its own transistor in the settings and in the schematic, because the compactor's source check compares single-finger devices, and sign-off's LVS merges the parallel fingers before it compares sizes.
 
 Every device has the least length, 0.13 um.
 
@@ -123,5 +123,11 @@ The table gives each cell against the kit's at the point that `doc/compare.md` u
 | `sable8t_buf_2` | `sg13g2_buf_2` | slow | 0.889 | 0.988 | 0.999 | 0.914 | 0.912 |
 | `sable8t_ebufn_2` | `sg13g2_ebufn_2` | typical | 0.8 | 1.11 | 1.25 | 1.11 | 1.32 |
 | `sable8t_ebufn_2` | `sg13g2_ebufn_2` | slow | 0.8 | 1.13 | 1.26 | 1.15 | 1.87 |
+| `sable8t_mux2_2` | `sg13g2_mux2_2` | typical | 0.889 | 0.939 | 0.933 | 0.919 | 0.873 |
+| `sable8t_mux2_2` | `sg13g2_mux2_2` | slow | 0.889 | 0.976 | 0.949 | 0.944 | 0.933 |
+| `sable8t_mux4_1` | `sg13g2_mux4_1` | typical | 0.804 | 0.783 | 0.929 | 4.32 | 0.329 |
+| `sable8t_mux4_1` | `sg13g2_mux4_1` | slow | 0.804 | 0.779 | 0.938 | 4.7 | 0.337 |
 
 inv_4 and buf_2 are within 13 % of the kit in delay and slew. ebufn_2 has the kit's load slope, but its delay at this point is about 16 ps longer and its output slew about 20 ps slower at the typical corner. Its switching energy is 1.32 times the kit's at the typical corner and 1.87 times at the slow one, where the kit's own figure falls from 18.1 to 10.3 fJ and sable8t's only from 23.8 to 19.3 fJ. The cause of that difference has not been found.
+
+mux2_2 is a little faster than the kit's cell and loads its inputs a little less. mux4_1 is about 22 % faster from A0 and about 4.5 times the kit's load on a selected data input, as the mux4_1 section explains. Its energy is a third of the kit's. The Liberty energy counts only what the cell draws from its own supply (see `doc/characterisation.md`). The charge that a data input puts onto the nodes of the tree is drawn by the driver of that input, while the kit's cell buffers its data inputs from its own supply, so the two figures do not count the same charge.
