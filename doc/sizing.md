@@ -128,6 +128,6 @@ The table gives each cell against the kit's at the point that `doc/compare.md` u
 | `sable8t_mux4_1` | `sg13g2_mux4_1` | typical | 0.804 | 0.783 | 0.929 | 4.32 | 0.329 |
 | `sable8t_mux4_1` | `sg13g2_mux4_1` | slow | 0.804 | 0.779 | 0.938 | 4.7 | 0.337 |
 
-inv_4 and buf_2 are within 13 % of the kit in delay and slew. ebufn_2 has the kit's load slope, but its delay at this point is about 16 ps longer and its output slew about 20 ps slower at the typical corner. Its switching energy is 1.32 times the kit's at the typical corner and 1.87 times at the slow one, where the kit's own figure falls from 18.1 to 10.3 fJ and sable8t's only from 23.8 to 19.3 fJ. The cause of that difference has not been found.
+inv_4 and buf_2 are within 13 % of the kit in delay and slew. ebufn_2 has the kit's load slope, but its delay at this point is about 16 ps longer and its output slew about 20 ps slower at the typical corner. Its switching energy is 1.32 times the kit's at the typical corner and 1.87 times at the slow one. From the typical to the slow corner sable8t's figure falls from 23.8 to 19.3 fJ, a ratio of 0.81, which is (1.08 / 1.20)² and what every other cell of both libraries shows within 0.06 in `doc/compare.md`. The kit's ebufn_2 falls from 18.1 to 10.3 fJ, a ratio of 0.57, so the difference at the slow corner lies in the kit's figure. Its cause has not been looked into.
 
 mux2_2 is a little faster than the kit's cell and loads its inputs a little less. mux4_1 is about 22 % faster from A0 and about 4.5 times the kit's load on a selected data input, as the mux4_1 section explains. Its energy is a third of the kit's. The Liberty energy counts only what the cell draws from its own supply (see `doc/characterisation.md`). The charge that a data input puts onto the nodes of the tree is drawn by the driver of that input, while the kit's cell buffers its data inputs from its own supply, so the two figures do not count the same charge.
