@@ -20,7 +20,7 @@ COMPACTING_CASES = [
     "budget_nmos", "budget_pmos", "buffer_two_stage", "descent_rounds",
     "state_l_overlap", "state_pad_far", "state_pad_long", "state_pads_close", "state_pads_close_marked",
     "state_side_wide", "state_side_wide_marked", "state_strap_tab", "state_strap_tab_wide",
-    "state_two_pads", "state_two_pads_swapped", "three_straps", "via_end", "flush_inv", "flush_corner", "flush_via",
+    "state_two_pads", "state_two_pads_swapped", "three_straps", "via_end", "flush_inv", "flush_corner", "flush_via", "cut_flush",
     "wide_strap", "wide_strap_free", "wide_strap_unmarked", "z_strap", "z_strap_mirror",
 ]
 
