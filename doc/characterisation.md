@@ -28,7 +28,7 @@ On this machine, `make lib JOBS=6` made 24 probe runs and 38 table, leakage and 
 
 ## Definitions
 
-The input is a straight ramp from rail to rail whose 20 % to 80 % time is the table's slew, so the whole ramp lasts the slew divided by 0.6. The load is an ideal capacitor on the output pin.
+The input is a straight ramp from rail to rail whose 20 % to 80 % time is the table's slew, so the whole ramp lasts the slew divided by 0.6. The load is an ideal capacitor on the output pin. Inputs that do not switch are held at their levels by ideal sources.
 
 | Figure | Definition |
 |---|---|
@@ -75,3 +75,5 @@ The inverter's energies come from the measurement code of `char/`, run on `cells
 ## Findings
 
 The transmission-gate `sable8t_mux2_1` loads its data inputs with 8.2 fF at the typical corner, about three times the kit's buffered `sg13g2_mux2_1`, because an input charges the internal node through the open gate. `doc/compare.md` lists this with the other figures.
+
+The select arcs of `sable8t_mux2_1` and `sable8t_mux4_1` leave out the charge that a data pin's driver supplies when the select opens a pass gate. In use, a select delay grows as the cells that drive the data pins get weaker, and with an `inv_1` on each data pin it exceeds its table by more than the 5 % allowance. The charge that a select pin draws also depends on the data levels, and its Liberty figure is that of the characterised side states.
